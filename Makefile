@@ -1,0 +1,37 @@
+# sawladder build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all netlists test unit signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem comments out its top cell's .subckt lines, so restore them.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+# Run every configuration but the locked limits it includes
+signoff: netlists
+	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

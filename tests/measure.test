@@ -1,0 +1,111 @@
+# Spectrum measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. measure spectrum.tcl]
+
+# One-pole reference
+# h[n] = (1 - a) a^n with a chosen for a 10 MHz corner at 80 MS/s.
+set rate 80e6
+set pole 0.4733505
+set response {}
+for {set n 0} {$n < 192} {incr n} {
+    lappend response [expr {(1.0 - $pole) * $pole ** $n}]
+}
+proc one_pole_db {frequency} {
+    global pole rate
+    set w [expr {2.0 * acos(-1.0) * $frequency / $rate}]
+    return [expr {10.0 * log10((1.0 - $pole) ** 2 / (1.0 - 2.0 * $pole * cos($w) + $pole ** 2))}]
+}
+
+puts "measure: one-pole impulse response"
+test corner-one-pole {the -3 dB point of a one-pole response} -body {
+    set figures [spectrum::lowpass_figures $response $rate 10e6]
+    expr {abs([dict get $figures f3db_mhz] - 10.0) < 0.005}
+} -result 1
+
+test attenuation-one-pole {attenuation at 1.25 and 1.3 fc against the closed form} -body {
+    set figures [spectrum::lowpass_figures $response $rate 10e6]
+    list [expr {abs([dict get $figures atten_1p25fc_db] + [one_pole_db 12.5e6]) < 0.001}] \
+         [expr {abs([dict get $figures atten_1p3fc_db] + [one_pole_db 13e6]) < 0.001}]
+} -result {1 1}
+
+test ripple-one-pole {a monotone response ripples by its loss at 0.9 fc} -body {
+    set figures [spectrum::lowpass_figures $response $rate 10e6]
+    expr {abs([dict get $figures ripple_db] + [one_pole_db 9e6]) < 0.001}
+} -result 1
+
+test corner-inverted {an inverting filter has the same corner} -body {
+    set inverted [lmap value $response {expr {-$value}}]
+    set figures [spectrum::lowpass_figures $inverted $rate 10e6]
+    expr {abs([dict get $figures f3db_mhz] - 10.0) < 0.005}
+} -result 1
+
+test corner-wrong-rate {a doubled rate doubles the corner} -body {
+    set figures [spectrum::lowpass_figures $response [expr {2 * $rate}] 10e6]
+    expr {abs([dict get $figures f3db_mhz] - 20.0) < 0.01}
+} -result 1
+
+test no-corner {an allpass record has no -3 dB point} -body {
+    spectrum::lowpass_figures [list 1.0 0.0 0.0 0.0] $rate 10e6
+} -returnCodes error -match glob -result {*never falls*}
+
+puts "measure: sampling a waveform"
+test sample-interpolates {linear interpolation between points} -body {
+    spectrum::sample {{0 1 2 3} {0 10 20 30}} 0.5 1.0 3
+} -result {5.0 15.0 25.0}
+
+test sample-outside {a window past the waveform fails} -body {
+    spectrum::sample {{0 1 2} {0 1 2}} 0.5 1.0 3
+} -returnCodes error -match glob -result {*outside*}
+
+set folder [makeDirectory measure_cases]
+test read-missing {a missing waveform fails} -body {
+    spectrum::read_wave [file join $folder absent.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test read-garbled {a garbled line fails} -body {
+    set path [makeFile "0 1\n1e-9 x\n" garbled.txt $folder]
+    spectrum::read_wave $path
+} -returnCodes error -match glob -result {*does not parse*}
+
+test read-backwards {time that goes back fails} -body {
+    set path [makeFile "0 1\n2e-9 2\n1e-9 3\n" backwards.txt $folder]
+    spectrum::read_wave $path
+} -returnCodes error -match glob -result {*back in time*}
+
+test read-good {two columns read back} -body {
+    set path [makeFile "0 1.5\n1e-9 2.5\n" good.txt $folder]
+    spectrum::read_wave $path
+} -result {{0 1e-9} {1.5 2.5}}
+
+puts "measure: harmonic distortion"
+proc tone {second third} {
+    set record {}
+    set pi [expr {acos(-1.0)}]
+    for {set n 0} {$n < 96} {incr n} {
+        set phase [expr {2.0 * $pi * 4 * $n / 96.0}]
+        lappend record [expr {0.3 * sin($phase) + 0.3 * $second * sin(2 * $phase) + 0.3 * $third * cos(3 * $phase) + 0.3}]
+    }
+    return $record
+}
+
+test thd-known {second and third harmonic at -40 and -60 dBc} -body {
+    set thd [spectrum::thd_db [tone 0.01 0.001] 4]
+    expr {abs($thd - 10.0 * log10(0.01 ** 2 + 0.001 ** 2)) < 0.001}
+} -result 1
+
+test thd-order {a larger harmonic gives the larger distortion, either way round} -body {
+    list [expr {[spectrum::thd_db [tone 0.02 0.001] 4] > [spectrum::thd_db [tone 0.001 0.01] 4]}] \
+         [expr {[spectrum::thd_db [tone 0.001 0.02] 4] > [spectrum::thd_db [tone 0.01 0.001] 4]}]
+} -result {1 1}
+
+test tone-amplitude {the tone's peak amplitude} -body {
+    expr {abs([spectrum::tone_amplitude [tone 0 0] 4] - 0.3) < 1e-9}
+} -result 1
+
+test thd-bad-bin {a bin past Nyquist fails} -body {
+    spectrum::thd_db [tone 0 0] 60
+} -returnCodes error -match glob -result {*does not fit*}
+
+cleanupTests
