@@ -28,6 +28,7 @@ unit:
 
 # Run every configuration but the locked limits it includes
 signoff: netlists
+	@echo "pending rows:"; cat signoff/pending
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
