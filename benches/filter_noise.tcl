@@ -5,7 +5,7 @@
 # synthesis noise gains carry both to the filter output in 0 to 10 MHz.
 #
 # The whole variance integrated over the op-amp's bandwidth is folded into 0 to fs/2 as white
-# noise, since sampling aliases every band above 40 MHz into it. The sampled output noise e
+# noise by noise::fold, since sampling aliases every band above 40 MHz into it. The sampled output noise e
 # is seen by the branches reading the output and is not stored on the integrating cap, and
 # only the twins leaving the summing node carry a charge, Csw beta e, into the state.
 
@@ -71,6 +71,8 @@ let input_cm = (v(sump) + v(sumn)) / 2
 let output_cm = (v(outp) + v(outn)) / 2
 print input_cm output_cm
 noise v(outp,outn) vinput dec 20 1k 20g
+setplot noise1
+wrdata $env(SIGNOFF_DIR)/spectrum$k.txt onoise_spectrum
 setplot noise2
 print onoise_total
 .endc
@@ -91,16 +93,30 @@ proc run_integrator {k} {
     set channel [open [file join $env(SIGNOFF_DIR) noise$k.log] w]
     puts $channel $output
     close $channel
-    return [noise::parse_run $output]
+    set run [noise::parse_run $output]
+
+    # Fold the spectrum
+    # Check the trapezoid sum against ngspice's own total, so that a cut spectrum file is caught.
+    lassign [noise::read_spectrum [file join $env(SIGNOFF_DIR) spectrum$k.txt]] frequencies densities
+    set folded [noise::fold $frequencies $densities 80e6]
+    set ratio [expr {[dict get $folded variance] / [dict get $run variance]}]
+    if {abs($ratio - 1.0) > 0.02} {
+        error [format "integrator %d: the folded variance is %.4f times ngspice's total" $k $ratio]
+    }
+    return [dict merge $run $folded]
 }
 
 # Add up the noise
 set opamp_variance {}
 for {set k 1} {$k <= 5} {incr k} {
     puts "filter_noise: integrator $k"
-    set run [run_integrator $k]
+    if {[catch {run_integrator $k} run]} {
+        puts stderr "filter_noise: $run"
+        exit 1
+    }
     puts [format "input_cm_%d = %.4f" $k [dict get $run input_cm]]
     puts [format "opamp_noise_%d_uvrms = %.2f" $k [expr {1e6 * sqrt([dict get $run variance])}]]
+    puts [format "opamp_folded_%d_nv = %.3f" $k [expr {1e9 * sqrt([dict get $run density])}]]
     lappend opamp_variance [dict get $run variance]
 }
 set result [noise::output_noise $gains $opamp_variance $temperature]

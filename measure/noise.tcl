@@ -111,6 +111,75 @@ proc noise::parse_run {output} {
     return $run
 }
 
+# Read a noise spectrum
+# A wrdata file of onoise_spectrum holds the frequency and the density in V/sqrt(Hz). Every
+# line must parse, so a cut or garbled file stops the estimate.
+proc noise::read_spectrum {path} {
+    set frequencies {}
+    set densities {}
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+                || ![string is double -strict [lindex $words 1]]} {
+            error "$path line $line_number does not parse: $line"
+        }
+        lappend frequencies [lindex $words 0]
+        lappend densities [lindex $words 1]
+    }
+    return [list $frequencies $densities]
+}
+
+# Fold a noise spectrum
+# Integrate the one-sided density (V/sqrt(Hz), as ngspice prints it) over the whole run by
+# trapezoids and spread that variance flat over 0 to rate/2, since sampling aliases every band
+# above rate/2 into it. The run must reach far enough that the density has fallen off: the
+# tail above its last point, taken as a -20 dB per decade roll-off, must be under 1 % of the
+# variance. Return the variance (V2) and the folded density (V2/Hz).
+proc noise::fold {frequencies densities rate} {
+    if {![string is double -strict $rate] || $rate <= 0} {
+        error "the sampling rate must be a positive number, got $rate"
+    }
+    if {[llength $frequencies] != [llength $densities]} {
+        error "the spectrum has [llength $frequencies] frequencies and [llength $densities] densities"
+    }
+    if {[llength $frequencies] < 2} {
+        error "the spectrum holds fewer than two points"
+    }
+    set variance 0.0
+    set last_frequency ""
+    set last_power ""
+    foreach frequency $frequencies density $densities {
+        if {![string is double -strict $frequency] || ![string is double -strict $density]
+                || $density < 0 || $frequency < 0} {
+            error "the spectrum holds a point that is no density: $frequency $density"
+        }
+        set power [expr {$density ** 2}]
+        if {$last_frequency ne ""} {
+            if {$frequency <= $last_frequency} {
+                error "the spectrum's frequencies do not rise at $frequency Hz"
+            }
+            set variance [expr {$variance + 0.5 * ($power + $last_power) * ($frequency - $last_frequency)}]
+        }
+        set last_frequency $frequency
+        set last_power $power
+    }
+    if {$last_frequency <= $rate / 2.0} {
+        error "the spectrum ends at $last_frequency Hz, below half the sampling rate"
+    }
+    if {$variance <= 0} {
+        error "the spectrum holds no noise"
+    }
+    set tail [expr {$last_power * $last_frequency}]
+    if {$tail > 0.01 * $variance} {
+        error [format "the spectrum has not fallen off at %.4g Hz, its tail is %.1f %% of the variance" \
+            $last_frequency [expr {100.0 * $tail / $variance}]]
+    }
+    return [dict create variance $variance density [expr {$variance / ($rate / 2.0)}]]
+}
+
 # Output noise in band
 # Op-amp variances are differential output variances per sample. Each switched capacitor
 # samples kT C of charge twice a sample period on each of two sides.

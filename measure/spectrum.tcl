@@ -157,7 +157,28 @@ proc spectrum::lowpass_figures {samples rate corner} {
         f3db_mhz [expr {$f3db / 1e6}] \
         atten_1p25fc_db [expr {-[relative_db $samples [expr {1.25 * $corner}] $rate]}] \
         atten_1p3fc_db [expr {-[relative_db $samples [expr {1.3 * $corner}] $rate]}] \
-        ripple_db [expr {$highest - $lowest}]]
+        ripple_db [expr {$highest - $lowest}] \
+        stopband_floor_db [stopband_floor_db $samples $rate [expr {1.25 * $corner}] [expr {$rate / 2.0}]]]
+}
+
+# Stopband floor
+# Return the least attenuation, in positive dB below the DC gain, from low to high on a 10 kHz
+# grid that includes both ends. A notch on one frequency can't hide a shallow floor beside it.
+proc spectrum::stopband_floor_db {samples rate low high} {
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "the stopband $low to $high Hz is empty"
+    }
+    if {$high > $rate / 2.0} {
+        error "the stopband reaches $high Hz, above half the rate"
+    }
+    set step 10e3
+    set count [expr {int(ceil(($high - $low) / $step))}]
+    set highest -1e9
+    for {set k 0} {$k <= $count} {incr k} {
+        set frequency [expr {min($low + $k * $step, $high)}]
+        set highest [expr {max($highest, [relative_db $samples $frequency $rate])}]
+    }
+    return [expr {-$highest}]
 }
 
 # Harmonic distortion

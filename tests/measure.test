@@ -50,6 +50,79 @@ test no-corner {an allpass record has no -3 dB point} -body {
     spectrum::lowpass_figures [list 1.0 0.0 0.0 0.0] $rate 10e6
 } -returnCodes error -match glob -result {*never falls*}
 
+puts "measure: stopband floor"
+# Notched responses
+# A notch (1 - 2 cos w0 z^-1 + z^-2) at w0 = 2 pi 12.5/80 times ((1 + z^-1)/2)^n. With c = cos w,
+# the gain against DC is ((1 + c)/2)^(n/2) |c - cos w0|/(1 - cos w0). Over 12.5 to 40 MHz it peaks
+# at c = -1 for n = 0 (3.5, a gain), at c = (cos w0 - 1)/2 for n = 2 (3.343 dB of attenuation) and
+# at c = (2 cos w0 - 1)/3 for n = 4 (10.07 dB), while 12.5 MHz itself lies on the notch.
+proc notched {order} {
+    set notch [expr {cos(2.0 * acos(-1.0) * 12.5 / 80.0)}]
+    set response [list 1.0 [expr {-2.0 * $notch}] 1.0]
+    for {set k 0} {$k < $order} {incr k} {
+        set next {}
+        for {set n 0} {$n <= [llength $response]} {incr n} {
+            set left [expr {$n < [llength $response] ? [lindex $response $n] : 0.0}]
+            set right [expr {$n > 0 ? [lindex $response [expr {$n - 1}]] : 0.0}]
+            lappend next [expr {0.5 * ($left + $right)}]
+        }
+        set response $next
+    }
+    return $response
+}
+proc notched_floor_db {order} {
+    set notch [expr {cos(2.0 * acos(-1.0) * 12.5 / 80.0)}]
+    set peak -1.0
+    if {$order == 2} {
+        set peak [expr {($notch - 1.0) / 2.0}]
+    } elseif {$order == 4} {
+        set peak [expr {(2.0 * $notch - 1.0) / 3.0}]
+    }
+    set gain [expr {((1.0 + $peak) / 2.0) ** ($order / 2.0) * abs($peak - $notch) / (1.0 - $notch)}]
+    return [expr {-20.0 * log10($gain)}]
+}
+
+test floor-notch-middle {a notch at 1.25 fc does not hide the floor beside it} -body {
+    set notched_response [notched 2]
+    set floor [spectrum::stopband_floor_db $notched_response $rate 12.5e6 40e6]
+    list [expr {-[spectrum::relative_db $notched_response 12.5e6 $rate] > 100.0}] \
+         [expr {abs($floor - [notched_floor_db 2]) < 0.005}] [format %.2f $floor]
+} -result {1 1 3.34}
+
+test floor-deeper {a steeper skirt gives the deeper floor} -body {
+    set floor [spectrum::stopband_floor_db [notched 4] $rate 12.5e6 40e6]
+    list [expr {abs($floor - [notched_floor_db 4]) < 0.005}] [format %.2f $floor]
+} -result {1 10.07}
+
+test floor-top {a floor at 40 MHz is found at the band's top end, as a gain} -body {
+    set floor [spectrum::stopband_floor_db [notched 0] $rate 12.5e6 40e6]
+    list [expr {abs($floor - [notched_floor_db 0]) < 0.005}] [format %.2f $floor]
+} -result {1 -10.88}
+
+test floor-bottom {a monotone skirt has its floor at 1.25 fc} -body {
+    set figures [spectrum::lowpass_figures $response $rate 10e6]
+    list [expr {abs([dict get $figures stopband_floor_db] + [one_pole_db 12.5e6]) < 0.001}] \
+         [expr {abs([dict get $figures stopband_floor_db] - [dict get $figures atten_1p25fc_db]) < 1e-9}]
+} -result {1 1}
+
+test floor-lowpass-figures {the lowpass figures carry the notched floor, not the notch} -body {
+    set figures [spectrum::lowpass_figures [notched 4] $rate 4e6]
+    set floor [spectrum::stopband_floor_db [notched 4] $rate 5e6 40e6]
+    expr {abs([dict get $figures stopband_floor_db] - $floor) < 1e-9}
+} -result 1
+
+test floor-empty {an empty stopband fails} -body {
+    spectrum::stopband_floor_db $response $rate 40e6 12.5e6
+} -returnCodes error -match glob -result {*is empty*}
+
+test floor-above-nyquist {a stopband past half the rate fails} -body {
+    spectrum::stopband_floor_db $response $rate 12.5e6 50e6
+} -returnCodes error -match glob -result {*above half the rate*}
+
+test floor-garbled {a garbled sample fails} -body {
+    spectrum::stopband_floor_db [lreplace $response 3 3 x?] $rate 12.5e6 40e6
+} -returnCodes error -match glob -result {*non-numeric*}
+
 puts "measure: sampling a waveform"
 test sample-interpolates {linear interpolation between points} -body {
     spectrum::sample {{0 1 2 3} {0 10 20 30}} 0.5 1.0 3
@@ -157,6 +230,22 @@ test impulse-script {the impulse script prints the corner} -body {
     regexp {f3db_mhz = ([0-9.eE+-]+)} $output -> corner
     expr {abs($corner - 10.0) < 0.01}
 } -result 1
+
+test impulse-script-floor {the impulse script prints the floor beside a notch} -body {
+    set times {}
+    set values {}
+    set n -8
+    foreach value [concat {0 0 0 0 0 0 0 0} [notched 2] [lrepeat 190 0.0]] {
+        lappend times [expr {$n * 12.5e-9}] [expr {($n + 1) * 12.5e-9 - 1e-12}]
+        lappend values [expr {0.3 + 0.1 * $value}] [expr {0.3 + 0.1 * $value}]
+        incr n
+    }
+    set path [write_wave [list $times $values] notched.txt]
+    set output [exec tclsh [file join $here .. measure impulse.tcl] $path 1e-9 12.5e-9 192 8]
+    regexp {stopband_floor_db = ([0-9.eE+-]+)} $output -> floor
+    regexp {atten_1p25fc_db = ([0-9.eE+-]+)} $output -> notch
+    list [expr {abs($floor - [notched_floor_db 2]) < 0.005}] [expr {$notch > 100.0}]
+} -result {1 1}
 
 test impulse-script-missing {the impulse script fails on a missing waveform} -body {
     exec tclsh [file join $here .. measure impulse.tcl] [file join $folder none.txt] 1e-9 12.5e-9 190 8

@@ -120,4 +120,103 @@ test snr-zero {no noise fails} -body {
     noise::snr_db 0.3 0.0
 } -returnCodes error -match glob -result {*positive*}
 
+puts "noise: folding a spectrum"
+# One-pole source
+# A white density S0 (V2/Hz) through a pole at fp has a variance S0 fp (atan(fb/fp) - atan(fa/fp))
+# from fa to fb, which tends to S0 pi fp/2. The grid is the bench's, 20 points a decade from
+# 1 kHz to 20 GHz, and densities are in V/sqrt(Hz) as ngspice prints them. Trapezoids on
+# this grid read about 0.2 % high.
+proc one_pole {density pole} {
+    set frequencies {}
+    set densities {}
+    for {set n 0} {$n <= 146} {incr n} {
+        set frequency [expr {1e3 * 10.0 ** ($n / 20.0)}]
+        lappend frequencies $frequency
+        lappend densities [expr {sqrt($density / (1.0 + ($frequency / $pole) ** 2))}]
+    }
+    return [list $frequencies $densities]
+}
+proc one_pole_variance {density pole} {
+    expr {$density * $pole * (atan(1e3 * 10.0 ** 7.3 / $pole) - atan(1e3 / $pole))}
+}
+
+test fold-one-pole {a one-pole source folds to S0 pi fp/2 over 40 MHz} -body {
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    set folded [noise::fold $frequencies $densities 80e6]
+    set half_pi [expr {1e-16 * acos(-1.0) * 200e6 / 2.0}]
+    list [expr {abs([dict get $folded variance] / [one_pole_variance 1e-16 200e6] - 1.0) < 0.005}] \
+         [expr {abs([dict get $folded variance] / $half_pi - 1.0) < 0.01}] \
+         [expr {abs([dict get $folded density] / ($half_pi / 40e6) - 1.0) < 0.01}]
+} -result {1 1 1}
+
+test fold-in-band {a quarter of the folded variance lies in 0 to 10 MHz} -body {
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    set folded [noise::fold $frequencies $densities 80e6]
+    set in_band [expr {[dict get $folded density] * 10e6}]
+    expr {abs($in_band / (1e-16 * acos(-1.0) * 200e6 / 8.0) - 1.0) < 0.01}
+} -result 1
+
+test fold-narrow {a source narrower than fs/2 keeps its variance} -body {
+    lassign [one_pole 4e-16 1e6] frequencies densities
+    set folded [noise::fold $frequencies $densities 80e6]
+    expr {abs([dict get $folded variance] / [one_pole_variance 4e-16 1e6] - 1.0) < 0.005}
+} -result 1
+
+test fold-order {doubling the pole doubles the folded density, either way round} -body {
+    lassign [one_pole 1e-16 100e6] frequencies densities
+    set low [dict get [noise::fold $frequencies $densities 80e6] density]
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    set high [dict get [noise::fold $frequencies $densities 80e6] density]
+    list [expr {abs($high / $low - 2.0) < 0.01}] [expr {abs($low / $high - 0.5) < 0.005}]
+} -result {1 1}
+
+test fold-rate {a doubled sampling rate halves the folded density} -body {
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    set slow [dict get [noise::fold $frequencies $densities 80e6] density]
+    set fast [dict get [noise::fold $frequencies $densities 160e6] density]
+    expr {abs($slow / $fast - 2.0) < 1e-9}
+} -result 1
+
+test fold-flat-top {a spectrum still flat at its last point fails} -body {
+    lassign [one_pole 1e-16 200e9] frequencies densities
+    noise::fold $frequencies $densities 80e6
+} -returnCodes error -match glob -result {*not fallen off*}
+
+test fold-short {a spectrum that stops below fs/2 fails} -body {
+    lassign [one_pole 1e-16 1e6] frequencies densities
+    noise::fold [lrange $frequencies 0 80] [lrange $densities 0 80] 80e6
+} -returnCodes error -match glob -result {*below half the sampling rate*}
+
+test fold-garbled {a density that is no number fails} -body {
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    noise::fold $frequencies [lreplace $densities 10 10 nan?] 80e6
+} -returnCodes error -match glob -result {*no density*}
+
+test fold-unequal {a density list shorter than its frequencies fails} -body {
+    lassign [one_pole 1e-16 200e6] frequencies densities
+    noise::fold $frequencies [lrange $densities 1 end] 80e6
+} -returnCodes error -match glob -result {*147 frequencies and 146 densities*}
+
+test fold-backwards {frequencies that fall fail} -body {
+    noise::fold {1e3 1e9 1e8 1e10} {1e-8 1e-8 1e-8 1e-12} 80e6
+} -returnCodes error -match glob -result {*do not rise*}
+
+test fold-empty {an empty spectrum fails} -body {
+    noise::fold {} {} 80e6
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test spectrum-read {a wrdata spectrum reads back} -body {
+    set path [makeFile "1.000000e+03 2.0e-08\n1.122018e+03 1.9e-08\n" spectrum.txt $folder]
+    noise::read_spectrum $path
+} -result {{1.000000e+03 1.122018e+03} {2.0e-08 1.9e-08}}
+
+test spectrum-garbled {a garbled spectrum line fails} -body {
+    set path [makeFile "1.000000e+03 2.0e-08\n1.122018e+03\n" cut_spectrum.txt $folder]
+    noise::read_spectrum $path
+} -returnCodes error -match glob -result {*line 2 does not parse*}
+
+test spectrum-missing {a missing spectrum file fails} -body {
+    noise::read_spectrum [file join $folder no_spectrum.txt]
+} -returnCodes error -match glob -result {*missing*}
+
 cleanupTests

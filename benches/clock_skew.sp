@@ -1,0 +1,58 @@
+clock skew
+
+* supply and an ideal 40 MHz clock at 50 % duty, 0.2 ns edges
+* The pulse width is half a period less one edge, so the clock's own mid-supply
+* crossings are exactly 12.5 ns apart and all skew comes from clkgen.
+.param period=25n
+.func mimside(c) {(-0.16 + sqrt(0.0256 + 6*c*1e15))/3*1e-6}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clksource 0 PULSE(0 {vdd} 1n 0.2n 0.2n {period/2-0.2n} {period})
+Rclk clksource clk 50
+
+* phase loads from the ladder's switch counts
+* An nsw gate takes 11.9 fF and a cmfb switch gate (4 um, L 0.13 um) 5.2 fF of charge per volt at
+* tt. p1 and p2 each drive 30 nsw of top plate switches and 5 x 16 cmfb switches, 0.77 pF.
+* p1d and p2d each drive 64 nsw of bottom plate switches, 0.76 pF. Each phase adds 2 mm of
+* Metal2 at 0.073 fF/um, 0.15 pF.
+.param early=0.92p delayed=0.91p
+Xclkgen clk p1 p1d p2 p2d vdd vss clkgen
+XCload1 p1 vss cap_cmim w={mimside(early)} l={mimside(early)}
+XCload2 p1d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
+XCload3 p2 vss cap_cmim w={mimside(early)} l={mimside(early)}
+XCload4 p2d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
+
+.option method=gear reltol=1e-4
+.tran 2p 130n 0 2p
+
+.control
+save v(clk) v(p1) v(p1d) v(p2) v(p2d) v(vdd)
+run
+
+* set the threshold from the supply
+meas tran supply avg v(vdd) from=50n to=100n
+let middle = 0.5*supply
+
+* find the sampling edges after 75 ns
+meas tran p1_fall when v(p1)=$&middle fall=1 td=75n
+let after = p1_fall
+meas tran p2_fall when v(p2)=$&middle fall=1 td=$&after
+let after = p2_fall
+meas tran p1_next when v(p1)=$&middle fall=1 td=$&after
+
+* find the delayed edges the same way
+meas tran p1d_fall when v(p1d)=$&middle fall=1 td=75n
+let after = p1d_fall
+meas tran p2d_fall when v(p2d)=$&middle fall=1 td=$&after
+
+* report the deviation from half a period in ps
+* The two spacings of one period add to a period, so one of them carries the skew.
+let half = 12.5e-9
+let clock_skew_ps = 1e12*(p2_fall - p1_fall - half)
+let clock_skew_next_ps = 1e12*(p1_next - p2_fall - half)
+let delayed_skew_ps = 1e12*(p2d_fall - p1d_fall - half)
+echo "clock_skew_ps = $&clock_skew_ps"
+echo "clock_skew_next_ps = $&clock_skew_next_ps"
+echo "delayed_skew_ps = $&delayed_skew_ps"
+.endc
+.end
