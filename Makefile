@@ -1,6 +1,7 @@
 # sawladder build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -8,9 +9,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists synthesis sim test unit signoff clean
+.PHONY: all netlists layout synthesis sim test unit signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,21 @@ build/netlist/ctrl.spice: rtl/ctrl.sv synth/ctrl.tcl
 	@mkdir -p build/netlist
 	yosys -q -c synth/ctrl.tcl
 
+# Draw the integrator core
+# Magic leaves rppd's EXTBlock layer out of its GDS, so extblock.py adds it with KLayout's
+# Python module, as does the picture, since KLayout has no Tcl interface.
+layout: build/layout/intcore.gds layout/intcore.png
+
+build/netlist/intcore.spice: xschem/opamp.sch xschem/cmfb.sch xschem/opamp.sym xschem/cmfb.sym
+
+build/layout/intcore.gds: layout/intcore.tcl layout/devices.tcl layout/extblock.py build/netlist/intcore.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/intcore.tcl
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Draw the core's picture
+layout/intcore.png: build/layout/intcore.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # Write the ladder's capacitors again
 synthesis:
 	tclsh synthesis/ladder.tcl
@@ -35,13 +51,18 @@ synthesis:
 sim: netlists
 	signoff sim signoff/sawladder.toml filter_impulse --corner tt
 
+# Run the crossings beyond the CI corners
+# This takes about three CPU hours, so it stays outside CI and writes doc/crossings.md.
+crossings: netlists
+	tclsh crossings/crossings.tcl
+
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
 # Run every configuration but the locked limits it includes
-signoff: netlists
+signoff: netlists layout
 	@echo "pending rows:"; cat signoff/pending
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "signoff run $$config"; \
