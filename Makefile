@@ -62,12 +62,26 @@ unit:
 	tclsh tests/all.tcl
 
 # Run every configuration but the locked limits it includes
+# Runs go side by side. The last one prints as it runs on every core. The others take two
+# cores each, so that they hold back the whole filter's long runs little, and their logs go
+# to build/logs and are printed once every run has ended.
+RUNS := $(filter-out $(LOCKED),$(CONFIGS))
+
 signoff: netlists layout
 	@echo "pending rows:"; cat signoff/pending
-	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(filter-out $(lastword $(RUNS)),$(RUNS)); do \
+		echo "signoff run $$config, logged in build/logs/$$(basename $$config .toml).log"; \
+		signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(lastword $(RUNS))"; \
+	signoff run $(lastword $(RUNS)) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(lastword $(RUNS)),$(RUNS)); do \
+		echo "signoff run $$config:"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -11,11 +11,11 @@ Vclk clksource 0 PULSE(0 {vdd} 1n 0.2n 0.2n {period/2-0.2n} {period})
 Rclk clksource clk 50
 
 * phase loads from the ladder's switch counts
-* An nsw gate takes 11.9 fF and a cmfb switch gate (4 um, L 0.13 um) 5.2 fF of charge per volt at
-* tt. p1 and p2 each drive 30 nsw of top plate switches and 5 x 16 cmfb switches, 0.77 pF.
-* p1d and p2d each drive 64 nsw of bottom plate switches, 0.76 pF. Each phase adds 2 mm of
+* An nsw gate takes 37.1 fF and a cmfb switch gate (4 um, L 0.13 um) 5.2 fF of charge per volt at
+* tt. p1 and p2 each drive 40 nsw of top plate switches and 5 x 16 cmfb switches, 1.90 pF.
+* p1d and p2d each drive 64 nsw of bottom plate switches, 2.37 pF. Each phase adds 2 mm of
 * Metal2 at 0.073 fF/um, 0.15 pF.
-.param early=0.92p delayed=0.91p
+.param early=2.05p delayed=2.52p
 Xclkgen clk p1 p1d p2 p2d vdd vss clkgen
 XCload1 p1 vss cap_cmim w={mimside(early)} l={mimside(early)}
 XCload2 p1d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}

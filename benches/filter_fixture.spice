@@ -34,4 +34,6 @@ xsamplen loadn 0 cap_cmim w=25.8u l=25.8u
 * Start from a cold power-up
 * A frozen switched-capacitor network has no DC solution, so the run starts every node at
 * 0 V with vdd already up and lets the bias start itself.
-.option method=gear reltol=1e-4 klu
+* chgtol is ten times the default, which cut a tt run by a third and moved no figure by more
+* than 0.013 dB, as the note on the filter's CPU time shows.
+.option method=gear reltol=1e-4 chgtol=1e-13 klu

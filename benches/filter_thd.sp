@@ -1,5 +1,6 @@
 filter_thd
-* The whole filter on transistors, a 0.6 Vpp differential tone at 3.333 MHz, 96 coherent samples.
+* The whole filter on transistors, a 0.6 Vpp differential tone at 3.333 MHz, 96 coherent samples,
+* then the same deck again with a 0.06 Vpp tone for the small-signal gain.
 
 .include $ROOT/spice/ladder_caps.spice
 .include $ROOT/spice/ladder.spice
@@ -10,24 +11,34 @@ filter_thd
 .include $ROOT/benches/filter_fixture.spice
 
 * Tone through 200 ohm per side
-* 80 MS/s times 4/96 puts the tone in bin 4 of a 96-sample record, 0.15 V peak per side.
-vinp sourcep 0 sin(0.3 0.15 3.3333333333meg)
-vinn sourcen 0 sin(0.3 -0.15 3.3333333333meg)
+* 80 MS/s times 4/96 puts the tone in bin 4 of a 96-sample record. tone is the peak per side.
+.param tone=0.15
+vinp sourcep 0 sin(0.3 {tone} 3.3333333333meg)
+vinn sourcen 0 sin(0.3 {-tone} 3.3333333333meg)
 rinp sourcep vinp 200
 rinn sourcen vinn 200
 
-.save v(voutp) v(voutn) v(ready) v(vdd) i(vdd)
+.save v(voutp) v(voutn) v(vcm) v(ready) v(vdd) i(vdd)
 
 .control
+* Full-scale tone
 tran 25p 3.8u 0 100p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
 let common = (v(voutp) + v(voutn)) / 2
 meas tran output_cm avg common from=2.6u to=3.79u
+meas tran reference_cm avg v(vcm) from=2.6u to=3.79u
 meas tran supply avg i(vdd) from=2.6u to=3.79u
 meas tran supply_voltage avg v(vdd) from=2.6u to=3.79u
 let ready_us = ready_time * 1e6
 let power_mw = -supply * supply_voltage * 1e3
-print ready_us output_cm power_mw
+let output_cm_offset_mv = (output_cm - reference_cm) * 1e3
+print ready_us output_cm power_mw output_cm_offset_mv
 wrdata tone.txt v(voutp)-v(voutn)
+
+* Small tone, a tenth of full scale
+alterparam tone=0.015
+reset
+tran 25p 3.8u 0 100p uic
+wrdata small.txt v(voutp)-v(voutn)
 .endc
 .end

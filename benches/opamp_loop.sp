@@ -57,6 +57,10 @@ ecm1 t1 0 vol='v(g1) + (v(o1p) + v(o1n))/2 - v(r1)'
 lcm1 cm1c t1 1g
 ecm2 t2 0 vol='v(g2) + (v(fbp) + v(fbn))/2 - v(vcm)'
 lcm2 cm2c t2 1g
+* start Newton's method near the tt operating point
+* One mismatch sample of 30 found no operating point from all nodes at 0 V. These guesses only
+* start the iteration, and a run that still finds none reads as a failure below.
+.nodeset v(sump)=0.331 v(sumn)=0.331 v(fbp)=0.331 v(fbn)=0.331 v(outp)=0.331 v(outn)=0.331 v(o1p)=0.382 v(o1n)=0.382 v(cm1c)=0.291 v(cm1o)=0.291 v(cm2c)=0.396 v(cm2o)=0.396
 .ends integrator
 
 vdd vdd 0 {vdd}
@@ -92,7 +96,10 @@ set num_threads=1
 * operating point
 op
 echo "opamp_loop: operating point done"
+* keep the output common mode furthest from vcm, with its sign
 let k = 1
+let cmworst = 0
+let counted = 0
 while k <= 5
   let vin = (v(xt{$&k}.sump) + v(xt{$&k}.sumn))/2
   let vout = (v(xt{$&k}.fbp) + v(xt{$&k}.fbn))/2
@@ -100,8 +107,19 @@ while k <= 5
   echo "i{$&k}_input_cm_v = $&vin"
   echo "i{$&k}_output_cm_v = $&vout"
   echo "i{$&k}_stage1_cm_v = $&vo1"
+  let offset = 1000*(vout - v(xt{$&k}.vcm))
+  let counted = counted + length(offset)
+  if abs(offset) > abs(cmworst)
+    let cmworst = offset
+  end
   let k = k + 1
 end
+* fail a run whose operating point left the outputs empty
+if counted < 5
+  echo "opamp_loop: no operating point, the output common mode reads 1e6 mV"
+  let cmworst = 1e6
+end
+echo "output_cm_offset_mv = $&cmworst"
 print v(xt1.r1) v(xt1.g1) v(xt1.g2) v(xt1.cm1c) v(xt1.cm2c) v(xt1.xop.vcp) v(xt1.xop.vcn) v(xt1.xop.tail) v(xt1.xop.x1p) v(xt1.xop.y1p)
 * take the supply current per op-amp, its bench ib included
 let iop = -1000*i(vdd)/20
@@ -192,6 +210,16 @@ while k <= 5
     end
   end
   let k = k + 1
+end
+* fail a run that measured no crossing
+* Both start at 1000, so a run whose loops never crossed unity would otherwise read as a pass.
+if pmdm >= 1000
+  echo "opamp_loop: no differential crossing measured, pm_dm_deg reads -1000"
+  let pmdm = -1000
+end
+if pmcm >= 1000
+  echo "opamp_loop: no common-mode crossing measured, pm_cm_deg reads -1000"
+  let pmcm = -1000
 end
 echo "pm_dm_deg = $&pmdm"
 echo "pm_cm_deg = $&pmcm"

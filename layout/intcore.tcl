@@ -7,11 +7,13 @@
 # of the array.
 
 # Sizes
-# The array follows the integrating capacitor of I3 in the ladder's capacitor file.
+# The array follows the integrating capacitor of I3 in the ladder's capacitor file, less
+# the 42 fF that the extracted array's wiring adds from fbp to sump (and fbn to sumn) net of
+# the crossed pairs. The fractional plate gives that up, so that I3's coefficient holds.
 set pitch 20.0            ;# unit cell pitch, 13 um plate and 7 um for wires
 set unit_side 13.0        ;# whole unit, 0.25 pF
-set fraction_w 10.415     ;# fractional unit, 0.6428 of a unit with the perimeter term
-set fraction_l 10.410
+set fraction_w 8.960      ;# fractional unit, 0.4769 of a unit with the perimeter term
+set fraction_l 8.965
 set line_offset 3.0       ;# line centre from the column centre
 set bus_width 4.0         ;# edge buses
 

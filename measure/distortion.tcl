@@ -3,9 +3,18 @@
 source [file join [file dirname [info script]] spectrum.tcl]
 
 # Read the arguments
-lassign [spectrum::post_arguments $argv {waveform start period count bin}] name start period count bin
+# The small-tone record and its input ratio are optional and come as a pair.
+set usage {waveform start period count bin}
+if {[llength $argv] == 7} {
+    lappend usage small ratio
+}
+set arguments [spectrum::post_arguments $argv $usage]
+lassign $arguments name start period count bin small ratio
+if {$small ne "" && [info exists env(SIGNOFF_DIR)] && [file pathtype $small] eq "relative"} {
+    set small [file join $env(SIGNOFF_DIR) $small]
+}
 
-# Measure the record
+# Measure the full-scale record
 if {[catch {
     set wave [spectrum::read_wave $name]
     set record [spectrum::sample $wave $start $period $count]
@@ -16,6 +25,29 @@ if {[catch {
     exit 1
 }
 
+# Measure the small-tone record
+# Compare the two gains at the tone, scaled by the ratio of the input amplitudes.
+if {$small ne ""} {
+    if {[catch {
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "ratio $ratio is not a positive number"
+        }
+        set small_record [spectrum::sample [spectrum::read_wave $small] $start $period $count]
+        set small_amplitude [spectrum::tone_amplitude $small_record $bin]
+        if {$small_amplitude <= 0 || $amplitude <= 0} {
+            error "no tone in bin $bin"
+        }
+        set gain_error [expr {20.0 * log10($amplitude / ($small_amplitude * $ratio))}]
+    } message]} {
+        puts stderr "distortion: $message"
+        exit 1
+    }
+}
+
 # Print the figures
 puts [format "thd_dbc = %.4f" $thd]
 puts [format "tone_vpp = %.6g" [expr {2.0 * $amplitude}]]
+if {$small ne ""} {
+    puts [format "small_vpp = %.6g" [expr {2.0 * $small_amplitude}]]
+    puts [format "gain_error_db = %.4f" $gain_error]
+}

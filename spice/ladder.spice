@@ -1,8 +1,8 @@
 * sawladder ladder
 
 * Bottom plate switches
-* Join the plate to a on phase ga and to b on phase gb. One nsw (about 250 ohm) serves a plate
-* under 1 pF, and plates of 1 pF or more take two in parallel.
+* Join the plate to a on phase ga and to b on phase gb. One nsw (about 275 ohm at ss) serves a
+* plate under 1 pF, and plates of 1 pF or more take two in parallel.
 .subckt bottom_switch bottom a b ga gb vss
 xa bottom a ga vss nsw
 xb bottom b gb vss nsw
@@ -17,11 +17,14 @@ xb2 bottom b gb vss nsw
 
 * Top plate switches
 * Every switched branch of an integrator shares one top node for each transfer phase. The
-* summing side carries up to 3.4 pF of plates at once, so it is two nsw wide.
+* summing side carries up to 3.4 pF of plates at once, so it is two nsw wide. The vcm side is
+* two nsw wide too, as it is in series with the bottom switch while the largest branch (e23,
+* 2.2 pF) samples, and one nsw left that branch at 0.71 ns at ss_hot against 0.6 ns.
 .subckt top_switch top sum vcm gsum gvcm vss
 xsum1 top sum gsum vss nsw
 xsum2 top sum gsum vss nsw
-xvcm top vcm gvcm vss nsw
+xvcm1 top vcm gvcm vss nsw
+xvcm2 top vcm gvcm vss nsw
 .ends top_switch
 
 * Wire load estimates
@@ -64,6 +67,30 @@ xwop outp vss wire_output
 xwon outn vss wire_output
 .ends integrator
 
+* Drawn integrator core for I3
+* intcore holds I3's op-amp, its common-mode feedback and its integrating array. Join the
+* array's bottom plates to the outputs and cmfb's outputs to the op-amp's controls here. The
+* summing nodes' wires are drawn, so only the output wire estimate stays.
+.subckt integrator_drawn sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst ib vdd vss
+xcore sump sumn outp outn outp outn cm1 cm2 cm1 cm2 vcm p1 p2 ib vdd vss intcore
+
+* Top plates transferring on phase 1
+xtap topap sump vcm p1 p2 vss top_switch
+xtan topan sumn vcm p1 p2 vss top_switch
+
+* Top plates transferring on phase 2
+xtbp topbp sump vcm p2 p1 vss top_switch
+xtbn topbn sumn vcm p2 p1 vss top_switch
+
+* Weak reset across the array
+xrp outp rst sump vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+xrn outn rst sumn vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+
+* Output wire load
+xwop outp vss wire_output
+xwon outn vss wire_output
+.ends integrator_drawn
+
 * Ladder
 * Odd integrators hold the node voltages V1 V3 V5, even ones the scaled inductor states Y2 Y4.
 * Twin a of each switched branch transfers on phase 1, twin b on phase 2. A branch is direct when
@@ -74,17 +101,16 @@ xwon outn vss wire_output
 * Integrators
 xi1 sum1p sum1n out1p out1n top1ap top1an top1bp top1bn vcm p1 p2 rst ib1 vdd vss integrator
 xi2 sum2p sum2n out2p out2n top2ap top2an top2bp top2bn vcm p1 p2 rst ib2 vdd vss integrator
-xi3 sum3p sum3n out3p out3n top3ap top3an top3bp top3bn vcm p1 p2 rst ib3 vdd vss integrator
+xi3 sum3p sum3n out3p out3n top3ap top3an top3bp top3bn vcm p1 p2 rst ib3 vdd vss integrator_drawn
 xi4 sum4p sum4n out4p out4n top4ap top4an top4bp top4bn vcm p1 p2 rst ib4 vdd vss integrator
 xi5 sum5p sum5n voutp voutn top5ap top5an top5bp top5bn vcm p1 p2 rst ib5 vdd vss integrator
 
 * Integrating capacitors
+* I3's array is drawn inside intcore.
 xf1p sum1p out1p vss cap_f1
 xf1n sum1n out1n vss cap_f1
 xf2p sum2p out2p vss cap_f2
 xf2n sum2n out2n vss cap_f2
-xf3p sum3p out3p vss cap_f3
-xf3n sum3n out3n vss cap_f3
 xf4p sum4p out4p vss cap_f4
 xf4n sum4n out4n vss cap_f4
 xf5p sum5p voutp vss cap_f5

@@ -54,7 +54,7 @@ C {lab_pin.sym} 0 200 0 0 {name=l25 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 0 220 0 0 {name=l26 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 0 240 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 260 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {Integrating array, 13 units and a fractional plate a side, 3.487 pF} -700 500 0 0 0.3 0.3 {}
+T {Integrating array, 13 units and a fractional plate a side, 3.487 pF with its drawn wiring} -700 500 0 0 0.3 0.3 {}
 T {Top plates on the summing nodes, bottom plates on fbp and fbn apart from the outputs} -700 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -700 700 0 0 {name=Cp1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 670 0 0 {name=l29 sig_type=std_logic lab=sump}
@@ -95,10 +95,10 @@ C {lab_pin.sym} 1500 730 0 0 {name=l52 sig_type=std_logic lab=fbp}
 C {sg13g2_pr/cap_cmim.sym} 1700 700 0 0 {name=Cp13 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 670 0 0 {name=l53 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1700 730 0 0 {name=l54 sig_type=std_logic lab=fbp}
-C {sg13g2_pr/cap_cmim.sym} 1900 700 0 0 {name=Cpfraction model=cap_cmim w=10.415u l=10.410u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 700 0 0 {name=Cpfraction model=cap_cmim w=8.960u l=8.965u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 670 0 0 {name=l55 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1900 730 0 0 {name=l56 sig_type=std_logic lab=fbp}
-T {Fractional unit, 0.6428 of a unit with the perimeter term} 1840 750 0 0 0.15 0.15 {}
+T {Fractional unit, 0.4769 of a unit: the drawn array adds 42 fF from fbp to sump} 1840 750 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -700 1000 0 0 {name=Cn1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 970 0 0 {name=l57 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} -700 1030 0 0 {name=l58 sig_type=std_logic lab=fbn}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1500 1030 0 0 {name=l80 sig_type=std_logic lab=fbn}
 C {sg13g2_pr/cap_cmim.sym} 1700 1000 0 0 {name=Cn13 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 970 0 0 {name=l81 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1700 1030 0 0 {name=l82 sig_type=std_logic lab=fbn}
-C {sg13g2_pr/cap_cmim.sym} 1900 1000 0 0 {name=Cnfraction model=cap_cmim w=10.415u l=10.410u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1000 0 0 {name=Cnfraction model=cap_cmim w=8.960u l=8.965u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 970 0 0 {name=l83 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1900 1030 0 0 {name=l84 sig_type=std_logic lab=fbn}
-T {Fractional unit, 0.6428 of a unit with the perimeter term} 1840 1050 0 0 0.15 0.15 {}
+T {Fractional unit, 0.4769 of a unit: the drawn array adds 42 fF from fbp to sump} 1840 1050 0 0 0.15 0.15 {}

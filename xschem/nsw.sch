@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {W 10 um in four fingers at minimum L: about 250 ohm passing 0.45 V at tt, so one device serves a plate up to 1 pF within 0.3 ns} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 20 um in eight fingers at L 0.25 um: about 120 ohm at tt and 275 ohm at both ss corners passing 0.45 V. At minimum L the cold, slow threshold gave 1.35 kohm per 10 um at ss_cold} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.25u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {iopin.sym} 20 -30 0 0 {name=p1 lab=d}
 C {iopin.sym} 20 30 0 0 {name=p2 lab=s}
 C {ipin.sym} -20 0 0 0 {name=p3 lab=g}

@@ -1,0 +1,87 @@
+# Distortion script tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. measure distortion.tcl]
+set folder [makeDirectory distortion_cases]
+
+# Held tone waveform
+# Write 96 samples of a bin-4 tone of the given peak, each held for one sample period.
+proc held_tone {path peak {harmonic 0.0}} {
+    set channel [open $path w]
+    for {set n 0} {$n < 100} {incr n} {
+        set phase [expr {2.0 * acos(-1.0) * 4 * $n / 96.0}]
+        set value [expr {$peak * sin($phase) + $harmonic * sin(3.0 * $phase)}]
+        puts $channel "[expr {$n * 12.5e-9}] $value"
+        puts $channel "[expr {($n + 1) * 12.5e-9 - 1e-12}] $value"
+    }
+    close $channel
+    return $path
+}
+proc figure {output name} {
+    if {![regexp "$name = (\[0-9.eE+-\]+)" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+puts "distortion: gain of the full-scale tone against the small one"
+test gain-equal {equal gains give no error} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    list [expr {abs([figure $output gain_error_db]) < 1e-6}] [expr {abs([figure $output small_vpp] - 0.06) < 1e-6}]
+} -result {1 1}
+
+test gain-compressed {a full-scale tone 1 % short reads -0.0873 dB} -body {
+    set large [held_tone [file join $folder large.txt] 0.297]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    expr {abs([figure $output gain_error_db] - 20.0 * log10(0.99)) < 1e-4}
+} -result 1
+
+test gain-expanded {a small tone 1 % short reads +0.0873 dB, the sign swapped} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.0297]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    expr {abs([figure $output gain_error_db] + 20.0 * log10(0.99)) < 1e-4}
+} -result 1
+
+test gain-ratio {a ratio of 5 in place of 10 reads 6 dB high} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 5]
+    expr {abs([figure $output gain_error_db] - 20.0 * log10(2.0)) < 1e-4}
+} -result 1
+
+test distortion-with-small {the THD comes from the full-scale record alone} -body {
+    set large [held_tone [file join $folder large.txt] 0.3 0.003]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    expr {abs([figure $output thd_dbc] + 40.0) < 0.001}
+} -result 1
+
+test small-missing {a missing small record fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 [file join $folder none.txt] 10
+} -returnCodes error -match glob -result {*missing*}
+
+test small-silent {a small record with no tone fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder silent.txt] 0.0]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10
+} -returnCodes error -match glob -result {*no tone*}
+
+test ratio-garbled {a ratio that is not a number fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 $small ten
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test arguments-short {a small record with no ratio fails} -body {
+    exec tclsh $script large.txt 1e-9 12.5e-9 96 4 small.txt
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests

@@ -30,72 +30,124 @@ The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. 
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads and plate parasitics, none from a model or an extracted layout. The filter rows come from one `signoff run signoff/sawladder.toml`, the SNR rows from `signoff sim` of filter_noise at each corner after its op-amp noise referral was corrected. A row that misses its limit stays in `signoff/pending` with its figure.
+Every figure below comes from one `signoff run signoff/sawladder.toml` of 2026-12-23, and the core's own rows from `signoff run signoff/intcore.toml` of the same day. Every whole-filter bench (filter_impulse, filter_thd, ladder_settling) simulates the drawn core of I3 as Magic extracted it, with its wiring capacitance, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. The block benches (opamp_loop, opamp_rails, bias_startup, clkgen_edges, switch_time, filter_noise, twin_ratio, clock_skew) simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure. That run ended in SIGNOFF FAIL, because the pending list it read still held rows of an earlier state of the design, and its planted fault could not start for the same reason. The rows below are as it judged them, and `signoff/pending` now lists every row that failed in it.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| function_tt, -3 dB frequency at tt | 9.8 to 10.2 MHz | 9.879 | | | | met |
-| f3db, -3 dB frequency | 9.8 to 10.2 MHz | 9.879 | 10.174 | 10.258 | 9.869 | missed at ss_cold |
-| atten_1p25fc | 30 dB or more | 47.70 | 42.39 | 48.07 | 52.21 | met |
-| ripple to 0.9 fc | 0.5 dB or less | 0.295 | 1.023 | 1.237 | 0.433 | missed at ss_hot and ss_cold |
-| atten_1p3fc (stretch) | 36 dB or more | 37.76 | 34.95 | 34.80 | 43.47 | missed at ss_hot and ss_cold, gates nothing |
-| thd at 0.6 Vpp and fc/3 | -55 dBc or better | -53.06 | | | | missed |
-| power with a full-scale tone | 30 mW or less | 17.65 | | | | met |
-| snr, estimate from .noise and kT/C | 50 dB or more | 50.67 | 50.12 | 52.03 | 51.07 | met |
-| loop_dm, worst integrator | 60 deg or more | 67.0 | 67.1 | 69.7 | 65.9 | met |
-| loop_cm, worst integrator | 45 deg or more | 93.6 | 84.4 | 81.1 | 94.2 | met |
-| startup, bias to 1 % | 5 us or less | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| image, model_f3db, ctrl rows | as the specification | | | | | not built yet |
+The Source column says what the bench simulates: "filter, I3 extracted" for the whole filter with the drawn core, "schematic" for a block bench, "extracted" for the core alone.
 
-The output common mode that the filter benches print sits 45 mV above vcm at tt (0.345 V in filter_impulse) and 63 mV above it at ss_hot (0.363 V). The 0.6 Vpp tone comes out at 0.609 Vpp at tt.
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| function_tt, -3 dB frequency at tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.818 |  |  |  | met |
+| f3db, -3 dB frequency | 9.8 to 10.2 MHz | filter, I3 extracted | 9.818 | 9.869 | 9.802 | 9.817 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 50.11 | 36.07 | 35.99 | 51.98 | met |
+| ripple to 0.9 fc | 0.5 dB or less | filter, I3 extracted | 0.474 | 0.284 | 0.508 | 0.568 | missed at ss_cold and ff_cold |
+| atten_1p3fc (stretch) | 36 dB or more | filter, I3 extracted | 38.79 | 33.11 | 32.82 | 43.97 | missed at ss_hot and ss_cold, gates nothing |
+| thd at 0.6 Vpp and fc/3 | -55 dBc or better | filter, I3 extracted | -58.52 |  |  |  | met |
+| power with a full-scale tone | 30 mW or less | filter, I3 extracted | 17.98 |  |  |  | met |
+| snr, estimate from .noise and kT/C | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
+| loop_dm, worst integrator | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
+| loop_cm, worst integrator | 45 deg or more | schematic | 93.60 | 84.43 | 81.14 | 94.23 | met |
+| startup, bias to 1 % | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
 
 The project adds its own rows beside the specification's.
 
-| Row | Limit | Worst figure | State |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| swing_gain, 0.6 Vpp tone against 0.06 Vpp | within 0.1 dB | filter, I3 extracted | -0.017 | -0.033 | -0.073 | -0.007 | met |
+| swing_thd, 0.6 Vpp tone at fc/3 | -50 dBc or better | filter, I3 extracted | -58.52 | -51.63 | -45.83 | -67.65 | missed at ss_cold |
+| swing_cm, output common mode with the tone | within 30 mV of vcm | filter, I3 extracted | 22.5 | 30.8 | 26.6 | 23.5 | missed at ss_hot |
+| stopband_floor, least attenuation from 1.25 fc to 40 MHz | 30 dB or more | filter, I3 extracted | 36.28 | 31.92 | 31.73 | 39.53 | met |
+| coupled_settling, I4 at 11 ns into a held phase | 0.1 % or less | filter, I3 extracted |  | 6.51 |  |  | missed |
+| clock_window, settling window at 47 % duty | 11 ns or more | schematic | 11.32 | 11.05 | 11.07 | 11.46 | met |
+| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | schematic | 0.065 | 0.086 | 0.101 | 0.047 | met |
+| rails_start, output common mode after either rail | 50 mV or less from vcm | schematic | 28.8 | 36.0 | 41.0 | 23.4 | met |
+| switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
+| bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+
+The image, model_f3db and ctrl rows wait for the model, the image bench and the sequencer's bench and flow, and stand in `signoff/pending`.
+
+### Mismatch
+
+Each mismatch row runs 30 samples at tt with fixed seeds, the kit's mismatch models on every transistor and capacitor of the bench.
+
+| Row | Limit | Figure over 30 samples | State |
 |---|---|---|---|
-| clock_window, settling window at 47 % duty | 11 ns or more | 11.05 ns at ss_hot | met |
-| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | 0.047 ns at ff_cold | met |
-| rails_start, output common mode after starting from either rail | 50 mV or less from vcm | 41.0 mV at ss_cold | met |
-| coupled_settling, I4 at 11 ns into a held phase | 0.1 % or less | 9.53 % at ss_hot | missed |
+| loop_dm_mismatch, worst integrator | 60 deg or more | 65.99 deg (sample 2) | met |
+| loop_cm_mismatch, worst integrator | 45 deg or more | 92.80 deg (sample 23) | met |
+| output_cm_mismatch, furthest integrator | within 30 mV of vcm | 51.1 mV (sample 24) | missed |
+| clock_skew, p1 against p2 sampling edge, sigma | 10 ps or less | 5.92 ps, mean -35.0 ps | met |
+| twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (input branch, n side) | met |
+
+### The drawn core alone
+
+`signoff run signoff/intcore.toml` ends in SIGNOFF PASS. DRC shows no error, LVS matches the drawn core against the schematic that instantiates the opamp and cmfb cells, and the planted fault (one unit of the array on the wrong net) is caught by LVS. The rows below are from the extracted core at every corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| core_loop, differential margin in transfer | 60 deg or more | 64.95 | 65.15 | 67.57 | 63.80 | met |
+| core_loop_cm1, first-stage common-mode margin | 45 deg or more | 93.02 | 80.79 | 77.96 | 94.22 | met |
+| core_loop_cm2, output common-mode margin | 45 deg or more | 117.53 | 98.55 | 96.44 | 120.53 | met |
+| core_loop_reset, differential margin with the reset switch | 60 deg or more | 64.90 | 65.12 | 67.52 | 63.73 | met |
+
+The core is 657 um by 176 um, 0.115 mm2.
+
+## The drawn core
+
+I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`, by the Magic script `layout/intcore.tcl`. `make layout` writes its GDS and Magic views under `build/` and draws the picture below again. The array's 28 plates sit in a common-centroid pattern inside a ring of dummies, and the input pair is interdigitated. The core's guide is `doc/intcore.md`.
+
+![intcore layout, drawn by layout/picture.py from the GDS that make layout writes](layout/intcore.png)
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. Every block bench passed its rows at every crossing except ladder_settling, which misses coupled_settling at all three corner crossings. The whole filter was not run at its five crossings. Both stand in `signoff/pending`.
 
 ## Run time
 
-One whole-filter transient holds about 1000 PSP transistors, a third of them in the sequencer's kit cells. These wall times are from the same `signoff run`, each bench on a core of its own, and are close to its CPU time. The plan's budget of 8 CPU minutes a whole-filter run is missed.
+The table gives each bench's CPU minutes in the sign-off run above, read from every ngspice process with `ps` every 5 s. A bench that ran only for moments shows under 0.1 minute, and a blank is a corner the bench does not run at. opamp_loop at tt, clock_skew and twin_ratio include their 30 mismatch samples. Up to 13 simulations shared the 8 cores for the run's first hour, so these figures run above an idle machine's.
+
+The whole `signoff run signoff/sawladder.toml` took about 2 hours 40 minutes on 8 cores, against the 30 minutes that CI aims at and the two hours it allows. filter_thd is the longest single run. `signoff/pending` lists this under run_time, and the note on CI's run time gives the fixes to make.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| filter_impulse | 28.9 min | 27.5 min | 32.2 min | 28.2 min |
-| filter_thd | 32.3 min | | | |
-| ladder_settling | | 3.5 min | | |
-| opamp_loop | 52 s | 100 s | 104 s | 28 s |
-| opamp_rails | 47 s | 43 s | 41 s | 46 s |
-| clkgen_edges | 31 s | 28 s | 27 s | 28 s |
-| bias_startup | 11 s | 10 s | 11 s | 11 s |
-| filter_noise | 3 s | 4 s | 4 s | 4 s |
-
-The whole `signoff run` took 32 minutes on 8 cores.
+| filter_thd | 112.8 | 115.4 | 128.8 | 124.4 |
+| filter_impulse | 43.2 | 43.1 | 48.3 | 47.0 |
+| ladder_settling |  | 7.7 |  |  |
+| opamp_loop | 276.4 | 1.6 | 2.1 | 1.5 |
+| clock_skew | 16.8 |  |  |  |
+| opamp_rails | 1.3 | 1.2 | 1.1 | 1.4 |
+| clkgen_edges | 0.5 | 0.5 | 0.6 | 0.6 |
+| bias_startup | 0.3 | 0.3 | 0.2 | 0.2 |
+| switch_time |  | under 0.1 |  |  |
+| filter_noise | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| twin_ratio | under 0.1 |  |  |  |
 
 ## Files
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | the leaf cells: opamp, cmfb, nsw, clkgen, bias |
+| `xschem/` | the cells: opamp, cmfb, nsw, clkgen, bias and the drawn core intcore |
 | `spice/` | the ladder, the top cell and the capacitor file that `synthesis/ladder.tcl` writes |
+| `layout/` | the Magic script that draws intcore, its device helpers, the GDS fix-up and the picture |
 | `rtl/`, `synth/` | the sequencer and its Yosys script to kit cells |
 | `benches/` | the benches that `signoff` runs |
 | `measure/` | the response, distortion and noise measurements the benches use |
-| `doc/` | the op-amp's guide, the design review table and the notes on each design failure |
+| `crossings/` | the crossings script that `make crossings` runs |
+| `scripts/` | the tables of results and run times in this page |
+| `signoff/` | the two configurations, their locked limits and the pending list |
+| `tests/` | the tcltest suites, their cases and the planted faults |
+| `doc/` | the guides to the op-amp and the drawn core, the design review, the crossings and the notes on each design failure |
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, tclsh with tcllib, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
+You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, tclsh with tcllib, a Python with the KLayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem cell and synthesises ctrl into `build/netlist/` |
+| `make` | netlists every xschem cell, synthesises ctrl into `build/netlist/` and draws intcore |
 | `make synthesis` | writes the capacitor file and the noise gains again |
+| `make layout` | draws intcore into `build/layout/` and its picture |
 | `make sim` | runs the whole filter at typical and prints its response rows |
-| `make test` | runs the tcltest suites, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the crossings outside CI and writes `doc/crossings.md` |
+| `make test` | runs the tcltest suites, then `signoff run` on both configurations in `signoff/` side by side |
 | `bash .ci/run` | installs the Debian packages, builds from source and runs `make test` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. While you design, run one bench at one corner with `signoff sim signoff/sawladder.toml BENCH --corner tt`.

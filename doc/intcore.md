@@ -20,7 +20,7 @@ Each loop of the core is split at a pair of ports, so that a bench can break it 
 
 ## Integrating array
 
-Each side is 13 whole units of 13 um square (0.2556 pF at tt) and one fractional plate of 10.415 by 10.410 um, 3.487 pF in all, as the ladder's capacitor file gives for I3. The 28 plates sit in four rows of seven inside a ring of 26 dummies at a 20 um pitch. Rows 0 and 3 start with a p unit, rows 1 and 2 with an n unit, so that the two sides share one centroid. The fractional plates sit in the middle column, and the p unit they displace moves to the top of that column, which leaves one unit off centre.
+Each side is 13 whole units of 13 um square (0.2556 pF at tt) and one fractional plate of 8.960 by 8.965 um. The ladder's capacitor file gives I3 3.487 pF a side, with a fractional plate of 10.415 by 10.410 um. The extracted array adds 45.2 fF from fbp to sump (and from fbn to sumn) along its column lines, less 2.8 fF between the crossed pairs, which is 1.2 % of the capacitor and moved the whole filter's corner by about 0.4 %. The drawn fractional plate is smaller by those 42.4 fF, so that plates and wiring together give the capacitor file's value. The 28 plates sit in four rows of seven inside a ring of 26 dummies at a 20 um pitch. Rows 0 and 3 start with a p unit, rows 1 and 2 with an n unit, so that the two sides share one centroid. The fractional plates sit in the middle column, and the p unit they displace moves to the top of that column, which leaves one unit off centre.
 
 | Row | Pattern (P and N are the fractional plates) |
 |---|---|
@@ -81,17 +81,21 @@ The bench `core_loop` holds the core in its frozen transfer phase (p1 high, p2 l
 | ss_hot | schematic | 68.3 MHz | 67.2 | 67.1 | 85.1 | 102.9 | 49.5 dB | 61.9 dB |
 | ss_cold | schematic | 97.4 MHz | 69.9 | 69.8 | 82.1 | 101.6 | 60.2 dB | 72.7 dB |
 | ff_cold | schematic | 142.6 MHz | 66.1 | 66.0 | 95.3 | 122.6 | 59.2 dB | 71.8 dB |
-| tt | extracted | 96.5 MHz | 64.7 | 64.6 | 92.9 | 117.4 | 56.4 dB | 68.8 dB |
-| ss_hot | extracted | 64.9 MHz | 64.9 | 64.8 | 80.5 | 98.2 | 49.6 dB | 61.9 dB |
-| ss_cold | extracted | 92.6 MHz | 67.3 | 67.2 | 77.7 | 96.1 | 60.4 dB | 72.7 dB |
-| ff_cold | extracted | 135.2 MHz | 63.5 | 63.4 | 94.1 | 120.4 | 59.4 dB | 71.8 dB |
+| tt | extracted | | 65.0 | 64.9 | 93.0 | 117.5 | | |
+| ss_hot | extracted | | 65.2 | 65.1 | 80.8 | 98.5 | | |
+| ss_cold | extracted | | 67.6 | 67.5 | 78.0 | 96.4 | | |
+| ff_cold | extracted | | 63.8 | 63.7 | 94.2 | 120.5 | | |
 
-The rows are core_loop (pm_dm_deg, 60 deg), core_loop_cm1 and core_loop_cm2 (45 deg) and core_loop_reset (60 deg). All are met at every corner on the extracted core. The drawing costs 2.3 to 2.6 deg of differential margin and 1.2 to 5.5 deg of the common-mode margins against the schematic. The op-amp's gain at 10 kHz is the same on both netlists.
+The schematic rows come from `signoff sim signoff/intcore.toml core_loop --corner C --schematic`, the extracted rows from `signoff run signoff/intcore.toml` on the layout with the trimmed fractional plate (its report gives the margins only).
+
+The rows are core_loop (pm_dm_deg, 60 deg), core_loop_cm1 and core_loop_cm2 (45 deg) and core_loop_reset (60 deg). All are met at every corner on the extracted core. The drawing costs 2.2 to 2.3 deg of differential margin and 1.3 to 5.2 deg of the common-mode margins against the schematic. Before the trim, the extracted core gave the same op-amp gain at 10 kHz as the schematic.
 
 ## Open points
 
-The settling of the ladder with the extracted core in place of I3 has not been run. The ladder does not use intcore yet.
+The ladder uses intcore for I3, so every whole-filter run simulates this extracted netlist there. Its results are in the README.
 
 The op-amp's sizes still change. The layout follows them at the next `make layout`, but the figures above hold for the schematics they were run on, and a size that grows a device past its band's length makes the block longer.
 
 The `.nodeset` guesses are the schematic's operating point at ss_cold. They only start Newton's method, so a netlist whose operating point moves far from them may again find none, and the bench then fails rather than passes.
+
+The fractional plate's trim holds for this drawing of the array. A change to the array's column lines changes the coupling, and the trim must be taken again from the extracted netlist.
