@@ -49,7 +49,7 @@ proc results::markdown {path corners} {
         foreach corner $corners {
             set cell ""
             foreach where [dict keys [dict get $table $row]] {
-                if {$where eq $corner || [string match "$corner *" $where]} {
+                if {$where eq $corner || [string match "$corner *" $where] || [string match "$corner,*" $where]} {
                     lassign [dict get $table $row $where] value - netlist
                     set cell [format %.5g $value]
                     if {$netlist ne "schematic"} {

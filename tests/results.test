@@ -25,6 +25,12 @@ test table-empty-corner {a corner with no figure stays empty} -body {
     list [string trim $unit] [string trim $cell]
 } -result {dB {}}
 
+test table-sampled {a quoted place with a comma reads as one field under its corner} -body {
+    set table [results::markdown [file join $cases values_sampled.csv] {tt ss_hot}]
+    regexp {\| clock_skew \| ps \| ([^|]*) \| ([^|]*) \|} $table -> first second
+    list [string trim $first] [string trim $second]
+} -result {5.9244 {}}
+
 test table-garbled {a value that is not a number fails} -body {
     results::markdown [file join $cases values_garbled.csv] {tt}
 } -returnCodes error -match glob -result {*not a number*}
