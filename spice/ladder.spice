@@ -39,13 +39,10 @@ xw node vss cparasitic c=15f
 xw node vss cparasitic c=30f
 .ends wire_output
 
-* Integrator core
-* The op-amp, its common-mode feedback, the top plate switches of both phases, the weak reset
-* switch and the wire loads of one integrator. v(outp) - v(outn) = A (v(inp) - v(inn)), so sump
-* drives inn and the integrating capacitor runs from outp back to sump.
-.subckt integrator sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst ib vdd vss
-xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd vss opamp
-xcm outp outn o1p o1n cm1 cm2 r1 g1 g2 vcm p1 p2 vdd vss cmfb
+* Integrator surround
+* The top plate switches of both phases, the weak reset switch and the output wire load, which
+* every integrator has around its op-amp, drawn or not.
+.subckt integrator_surround sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst vss
 
 * Top plates transferring on phase 1
 xtap topap sump vcm p1 p2 vss top_switch
@@ -60,11 +57,23 @@ xtbn topbn sumn vcm p2 p1 vss top_switch
 xrp outp rst sump vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 xrn outn rst sumn vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 
-* Wire loads
-xwsp sump vss wire_sum
-xwsn sumn vss wire_sum
+* Output wire load
 xwop outp vss wire_output
 xwon outn vss wire_output
+.ends integrator_surround
+
+* Integrator core
+* The op-amp, its common-mode feedback, its surround and the summing nodes' wire loads of one
+* integrator. v(outp) - v(outn) = A (v(inp) - v(inn)), so sump drives inn and the integrating
+* capacitor runs from outp back to sump.
+.subckt integrator sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst ib vdd vss
+xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd vss opamp
+xcm outp outn o1p o1n cm1 cm2 r1 g1 g2 vcm p1 p2 vdd vss cmfb
+xsurround sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst vss integrator_surround
+
+* Summing node wire loads
+xwsp sump vss wire_sum
+xwsn sumn vss wire_sum
 .ends integrator
 
 * Drawn integrator core for I3
@@ -73,22 +82,7 @@ xwon outn vss wire_output
 * summing nodes' wires are drawn, so only the output wire estimate stays.
 .subckt integrator_drawn sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst ib vdd vss
 xcore sump sumn outp outn outp outn cm1 cm2 cm1 cm2 vcm p1 p2 ib vdd vss intcore
-
-* Top plates transferring on phase 1
-xtap topap sump vcm p1 p2 vss top_switch
-xtan topan sumn vcm p1 p2 vss top_switch
-
-* Top plates transferring on phase 2
-xtbp topbp sump vcm p2 p1 vss top_switch
-xtbn topbn sumn vcm p2 p1 vss top_switch
-
-* Weak reset across the array
-xrp outp rst sump vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
-xrn outn rst sumn vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1
-
-* Output wire load
-xwop outp vss wire_output
-xwon outn vss wire_output
+xsurround sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst vss integrator_surround
 .ends integrator_drawn
 
 * Ladder
