@@ -10,8 +10,8 @@ if {[llength $argv] == 7} {
 }
 set arguments [spectrum::post_arguments $argv $usage]
 lassign $arguments name start period count bin small ratio
-if {$small ne "" && [info exists env(SIGNOFF_DIR)] && [file pathtype $small] eq "relative"} {
-    set small [file join $env(SIGNOFF_DIR) $small]
+if {$small ne ""} {
+    set small [spectrum::run_path $small]
 }
 
 # Measure the full-scale record

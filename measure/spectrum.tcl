@@ -39,18 +39,23 @@ proc spectrum::read_wave {path} {
     return [list $times $values]
 }
 
+# Put a relative waveform name in the run's own folder
+proc spectrum::run_path {name} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $name] eq "relative"} {
+        return [file join $env(SIGNOFF_DIR) $name]
+    }
+    return $name
+}
+
 # Read post arguments
 # Check the count and put a relative waveform name in the run's own folder.
 proc spectrum::post_arguments {arguments usage} {
-    global env
     if {[llength $arguments] != [llength $usage]} {
         puts stderr "usage: [file tail $::argv0] [string toupper [join $usage]]"
         exit 2
     }
-    set name [lindex $arguments 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $name] eq "relative"} {
-        lset arguments 0 [file join $env(SIGNOFF_DIR) $name]
-    }
+    lset arguments 0 [run_path [lindex $arguments 0]]
     return $arguments
 }
 
