@@ -66,19 +66,21 @@ unit:
 # cores each, so that they hold back the whole filter's long runs little, and their logs go
 # to build/logs and are printed once every run has ended.
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
+LAST := $(lastword $(RUNS))
+BESIDE := $(filter-out $(LAST),$(RUNS))
 
 signoff: netlists layout
 	@echo "pending rows:"; cat signoff/pending
 	@mkdir -p build/logs
 	@status=0; pids=""; \
-	for config in $(filter-out $(lastword $(RUNS)),$(RUNS)); do \
+	for config in $(BESIDE); do \
 		echo "signoff run $$config, logged in build/logs/$$(basename $$config .toml).log"; \
 		signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "signoff run $(lastword $(RUNS))"; \
-	signoff run $(lastword $(RUNS)) || status=1; \
+	echo "signoff run $(LAST)"; \
+	signoff run $(LAST) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(filter-out $(lastword $(RUNS)),$(RUNS)); do \
+	for config in $(BESIDE); do \
 		echo "signoff run $$config:"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
