@@ -61,6 +61,16 @@ lcm2 cm2c t2 1g
 * One mismatch sample of 30 found no operating point from all nodes at 0 V. These guesses only
 * start the iteration, and a run that still finds none reads as a failure below.
 .nodeset v(sump)=0.331 v(sumn)=0.331 v(fbp)=0.331 v(fbn)=0.331 v(outp)=0.331 v(outn)=0.331 v(o1p)=0.382 v(o1n)=0.382 v(cm1c)=0.291 v(cm1o)=0.291 v(cm2c)=0.396 v(cm2o)=0.396
+* guess the bias and cmfb nodes too
+* With only the nodes above guessed, plain Newton fails on a mismatch sample even at 500 iterations,
+* and gmin and source stepping then take about 2800 iterations for each of the run's three operating points.
+* Guessing every node of the op-amp and cmfb at its tt value brings that to under 10.
+.nodeset v(vcm)=0.3 v(ib)=0.341 v(r1)=0.387 v(g1)=0.296 v(g2)=0.365 v(t1)=0.291 v(t2)=0.396
+.nodeset v(xop.vbp1)=0.618 v(xop.vbp2)=0.618 v(xop.vcp)=0.131 v(xop.vcn)=0.503 v(xop.xcn)=0.152 v(xop.xg1)=0.140
+.nodeset v(xop.tail)=0.840 v(xop.x1p)=0.663 v(xop.x1n)=0.663 v(xop.y1p)=0.148 v(xop.y1n)=0.148 v(xop.zp)=0.382 v(xop.zn)=0.382
+* p1 is high, so each cmfb cap set sits at the levels its p1 switches give
+.nodeset v(xcm.cm1ap)=0.382 v(xcm.cm1an)=0.382 v(xcm.cm1acp)=0.291 v(xcm.cm1acn)=0.291 v(xcm.cm1bp)=0.387 v(xcm.cm1bn)=0.387 v(xcm.cm1bcp)=0.296 v(xcm.cm1bcn)=0.296
+.nodeset v(xcm.cm2ap)=0.331 v(xcm.cm2an)=0.331 v(xcm.cm2acp)=0.396 v(xcm.cm2acn)=0.396 v(xcm.cm2bp)=0.3 v(xcm.cm2bn)=0.3 v(xcm.cm2bcp)=0.365 v(xcm.cm2bcn)=0.365
 .ends integrator
 
 vdd vdd 0 {vdd}
@@ -150,12 +160,16 @@ while k <= 5
     let tmag = mag(tl)
     let tph = 180/pi*cph(tl)
     let beta = mag(vs/vy)
+    * read a margin that can't be measured as -1000 deg, never the last copy's, and wrap
+    * the unwrapped phase into one turn, since it can start a turn away at 10 kHz
+    let pm = -1000
+    unlet ugf phu
     meas ac ugf when tmag=1 fall=1
     meas ac phu find tph at=ugf
     meas ac b10 find beta at=10e6
     meas ac t10k find tmag at=10e3
     meas ac b10k find beta at=10e3
-    let pm = 180 + phu
+    let pm = 180 + phu - 360*floor((phu + 360)/360)
     * op-amp gain from the loop gain and the feedback factor at 10 kHz
     let gain = 20*log10(t10k/b10k)
     let ugfm = ugf/1e6
@@ -178,9 +192,11 @@ while k <= 5
     let tl = (tv*ti - 1)/(tv + ti + 2)
     let tmag = mag(tl)
     let tph = 180/pi*cph(tl)
+    let pm = -1000
+    unlet ugf phu
     meas ac ugf when tmag=1 fall=1
     meas ac phu find tph at=ugf
-    let pm = 180 + phu
+    let pm = 180 + phu - 360*floor((phu + 360)/360)
     let ugfm = ugf/1e6
     echo "i{$&k}_{$case}_cm2_ugf_mhz = $&ugfm"
     echo "i{$&k}_{$case}_cm2_pm_deg = $&pm"
@@ -199,9 +215,11 @@ while k <= 5
     let tl = (tv*ti - 1)/(tv + ti + 2)
     let tmag = mag(tl)
     let tph = 180/pi*cph(tl)
+    let pm = -1000
+    unlet ugf phu
     meas ac ugf when tmag=1 fall=1
     meas ac phu find tph at=ugf
-    let pm = 180 + phu
+    let pm = 180 + phu - 360*floor((phu + 360)/360)
     let ugfm = ugf/1e6
     echo "i{$&k}_{$case}_cm1_ugf_mhz = $&ugfm"
     echo "i{$&k}_{$case}_cm1_pm_deg = $&pm"
