@@ -31,13 +31,19 @@ build/netlist/ctrl.spice: rtl/ctrl.sv synth/ctrl.tcl
 # Draw the integrator core
 # Magic leaves rppd's EXTBlock layer out of its GDS, so extblock.py adds it with KLayout's
 # Python module, as does the picture, since KLayout has no Tcl interface.
-layout: build/layout/intcore.gds layout/intcore.png
+layout: build/layout/intcore.gds build/layout/intcore_extracted.spice layout/intcore.png
 
 build/netlist/intcore.spice: xschem/opamp.sch xschem/cmfb.sch xschem/opamp.sym xschem/cmfb.sym
 
 build/layout/intcore.gds: layout/intcore.tcl layout/devices.tcl layout/extblock.py build/netlist/intcore.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/intcore.tcl
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Extract the integrator core with its fingers merged
+# A Tcl error leaves Magic with status 0, so the rule checks that the netlist was written.
+build/layout/intcore_extracted.spice: build/layout/intcore.gds layout/extract.tcl build/netlist/intcore.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
+	@test -s $@ || { echo "extract: $@ was not written"; exit 1; }
 
 # Draw the core's picture
 layout/intcore.png: build/layout/intcore.gds layout/picture.py
