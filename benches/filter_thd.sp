@@ -1,6 +1,6 @@
 filter_thd
 * The whole filter on transistors, a 0.6 Vpp differential tone at 3.333 MHz, 96 coherent samples,
-* then the same deck again with a 0.06 Vpp tone for the small-signal gain.
+* then the same deck again with a 0.06 Vpp tone for the small-signal gain, read over one period.
 
 .include $ROOT/spice/ladder_caps.spice
 .include $ROOT/spice/ladder.spice
@@ -22,7 +22,9 @@ rinn sourcen vinn 200
 
 .control
 * Full-scale tone
-tran 25p 3.8u 0 100p uic
+* The maximum step is 200 ps, twice the impulse deck's. At tt it moved the THD by 0.005 dB and
+* the output common mode by 0.012 mV against 100 ps, and took 13 % less time.
+tran 25p 3.8u 0 200p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
 let common = (v(voutp) + v(voutn)) / 2
 meas tran output_cm avg common from=2.6u to=3.79u
@@ -36,9 +38,11 @@ print ready_us output_cm power_mw output_cm_offset_mv
 wrdata tone.txt v(voutp)-v(voutn)
 
 * Small tone, a tenth of full scale
+* Stop after the first tone period of the record, 24 samples from 2.6 us, since only the
+* fundamental is read.
 alterparam tone=0.015
 reset
-tran 25p 3.8u 0 100p uic
+tran 25p 2.9u 0 200p uic
 wrdata small.txt v(voutp)-v(voutn)
 .endc
 .end

@@ -27,13 +27,18 @@ if {[catch {
 
 # Measure the small-tone record
 # Compare the two gains at the tone, scaled by the ratio of the input amplitudes.
+# The small record is one period of the tone from the same start, since only its
+# fundamental is read, so its run can stop that much sooner.
 if {$small ne ""} {
     if {[catch {
         if {![string is double -strict $ratio] || $ratio <= 0} {
             error "ratio $ratio is not a positive number"
         }
-        set small_record [spectrum::sample [spectrum::read_wave $small] $start $period $count]
-        set small_amplitude [spectrum::tone_amplitude $small_record $bin]
+        if {$count % $bin != 0} {
+            error "a record of $count samples holds no whole period of bin $bin"
+        }
+        set small_record [spectrum::sample [spectrum::read_wave $small] $start $period [expr {$count / $bin}]]
+        set small_amplitude [spectrum::tone_amplitude $small_record 1]
         if {$small_amplitude <= 0 || $amplitude <= 0} {
             error "no tone in bin $bin"
         }

@@ -8,12 +8,17 @@ set script [file join $here .. measure distortion.tcl]
 set folder [makeDirectory distortion_cases]
 
 # Held tone waveform
-# Write 96 samples of a bin-4 tone of the given peak, each held for one sample period.
-proc held_tone {path peak {harmonic 0.0}} {
+# Write a bin-4 tone of the given peak in a 96-sample record, each sample held for one
+# sample period, 100 samples unless told. From sample 24 on, the peak is `later` if given.
+proc held_tone {path peak {harmonic 0.0} {length 100} {later ""}} {
     set channel [open $path w]
-    for {set n 0} {$n < 100} {incr n} {
+    for {set n 0} {$n < $length} {incr n} {
         set phase [expr {2.0 * acos(-1.0) * 4 * $n / 96.0}]
-        set value [expr {$peak * sin($phase) + $harmonic * sin(3.0 * $phase)}]
+        set amplitude $peak
+        if {$later ne "" && $n >= 24} {
+            set amplitude $later
+        }
+        set value [expr {$amplitude * sin($phase) + $harmonic * sin(3.0 * $phase)}]
         puts $channel "[expr {$n * 12.5e-9}] $value"
         puts $channel "[expr {($n + 1) * 12.5e-9 - 1e-12}] $value"
     }
@@ -62,6 +67,33 @@ test distortion-with-small {the THD comes from the full-scale record alone} -bod
     set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
     expr {abs([figure $output thd_dbc] + 40.0) < 0.001}
 } -result 1
+
+puts "distortion: the small record is one period of the tone"
+test small-one-period {a small record that ends after one period is enough} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03 0.0 25]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    expr {abs([figure $output gain_error_db]) < 1e-6}
+} -result 1
+
+test small-first-period {only the first period of the small record counts} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03 0.0 100 0.06]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10]
+    list [expr {abs([figure $output small_vpp] - 0.06) < 1e-6}] [expr {abs([figure $output gain_error_db]) < 1e-6}]
+} -result {1 1}
+
+test small-short {a small record shorter than one period fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03 0.0 20]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 $small 10
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test small-uneven {a record that holds no whole period of the tone fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set small [held_tone [file join $folder small.txt] 0.03]
+    exec tclsh $script $large 1e-9 12.5e-9 96 5 $small 10
+} -returnCodes error -match glob -result {*no whole period*}
 
 test small-missing {a missing small record fails} -body {
     set large [held_tone [file join $folder large.txt] 0.3]

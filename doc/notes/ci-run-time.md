@@ -26,6 +26,15 @@ Three costs add up.
 
 A whole-filter transient is 19000 Newton iterations for each 0.3 us, and the drawn core's 335 extracted transistors add 21 % a time point against its schematic (see the note on the filter's CPU time). filter_thd is the longest single run, so even on unlimited cores CI would take as long as one filter_thd.
 
-## Fix, not yet made
+## Fix
 
-Cut the mismatch samples to the integrator that matters for each row, in a deck of its own, which should bring each sample near the nominal deck's 1.5 minutes. Merge the extracted core's fingers into multi-finger devices in a netlist of the project's own, which `signoff` accepts in place of Magic's where it matches the schematic. Shorten the small tone's transient to a one-period record. None of these was run, so CI stands over its budget and `signoff/pending` lists it under run_time.
+Four changes went in, each measured on its own bench at tt.
+
+| Change | Run | Before | After |
+|---|---|---|---|
+| opamp_loop guesses every op-amp and cmfb node at its tt value (see the note on the mismatch samples' operating point) | `signoff sim signoff/sawladder.toml opamp_loop --corner tt --samples 30 -j 2` | about 400 CPU s a sample | about 20 CPU s a sample, 588 CPU s for all 30 |
+| intcore's extracted netlist with its fingers merged, written by layout/extract.tcl (see the note on merged fingers) | `signoff sim signoff/intcore.toml core_loop --corner tt` | 335 to 359 CPU s | 17 to 19 CPU s |
+| filter_thd's small tone stops after one tone period of record, at 2.9 us | a copy of filter_thd at tt | 3.8 us | 2.9 us of transient, gain error -0.0166 dB against -0.017 |
+| filter_thd's maximum step is 200 ps | two copies of filter_thd at tt, run side by side | 60 minutes for the full-scale tone at 100 ps | 52 minutes, THD -58.528 against -58.523 dBc, output common mode 22.512 against 22.525 mV |
+
+The copy with both filter_thd changes took 86.6 CPU minutes at tt with the per-finger core, against 112.8 before. The whole filter with the merged core was not timed. One sign-off run of the whole filter still takes well over the 30 minutes that CI aims at, so `signoff/pending` keeps run_time.
