@@ -7,12 +7,26 @@ Vss vss 0 0
 Vclk clksource 0 PULSE(0 {vdd} 1n 0.2n 0.2n {duty*period-0.2n} {period})
 Rclk clksource clk 50
 
-* generator with 3 pF of MIM on every phase for the switch gates
+* generator
 Xclkgen clk p1 p1d p2 p2d vdd vss clkgen
-XCload1 p1 vss cap_cmim w=44.72u l=44.72u
-XCload2 p1d vss cap_cmim w=44.72u l=44.72u
-XCload3 p2 vss cap_cmim w=44.72u l=44.72u
-XCload4 p2d vss cap_cmim w=44.72u l=44.72u
+
+* switch gates
+* Each early phase drives 40 nsw in the ladder and 16 switches in each of the five cmfb, and
+* each delayed phase 64 nsw. Their channels sit at vcm.
+vchannel channel 0 0.3
+Xgates1 channel channel p1 vss nsw m=40
+Xgates2 channel channel p2 vss nsw m=40
+Xgates1d channel channel p1d vss nsw m=64
+Xgates2d channel channel p2d vss nsw m=64
+Xcmfb1 channel p1 channel vss sg13_lv_nmos w=4u l=0.13u ng=2 m=80
+Xcmfb2 channel p2 channel vss sg13_lv_nmos w=4u l=0.13u ng=2 m=80
+
+* wires, 1 pF a phase
+* The ladder is not drawn, so this stands for about 5 mm of clock wire a phase.
+XCwire1 p1 vss cap_cmim w=25.8u l=25.8u
+XCwire2 p1d vss cap_cmim w=25.8u l=25.8u
+XCwire3 p2 vss cap_cmim w=25.8u l=25.8u
+XCwire4 p2d vss cap_cmim w=25.8u l=25.8u
 
 .option method=gear reltol=1e-4
 .tran 2p 126n
