@@ -113,12 +113,16 @@ foreach case t r
   setplot ac2
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
+  * read a margin that can't be measured as -1000 deg, never the last copy's, and wrap
+  * the unwrapped phase into one turn, since it can start a turn away at 10 kHz
+  let pm = -1000
+  unlet ugf phu
   meas ac ugf when tmag=1 fall=1
   meas ac phu find tph at=ugf
   meas ac t10k find tmag at=10e3
   let adm = mag((ac1.v(x{$case}.outp) - ac1.v(x{$case}.outn))/(ac1.v(x{$case}.sump) - ac1.v(x{$case}.sumn)))
   meas ac a10k find adm at=10e3
-  let pm = 180 + phu
+  let pm = 180 + phu - 360*floor((phu + 360)/360)
   let ugfm = ugf/1e6
   let t10kdb = 20*log10(t10k)
   let a10kdb = 20*log10(a10k)
@@ -141,9 +145,11 @@ foreach case v w
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
+  let pm = -1000
+  unlet ugf phu
   meas ac ugf when tmag=1 fall=1
   meas ac phu find tph at=ugf
-  let pm = 180 + phu
+  let pm = 180 + phu - 360*floor((phu + 360)/360)
   let ugfm = ugf/1e6
   echo "{$case}_cm2_ugf_mhz = $&ugfm"
   echo "{$case}_cm2_pm_deg = $&pm"
@@ -163,9 +169,11 @@ foreach case u s
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
+  let pm = -1000
+  unlet ugf phu
   meas ac ugf when tmag=1 fall=1
   meas ac phu find tph at=ugf
-  let pm = 180 + phu
+  let pm = 180 + phu - 360*floor((phu + 360)/360)
   let ugfm = ugf/1e6
   echo "{$case}_cm1_ugf_mhz = $&ugfm"
   echo "{$case}_cm1_pm_deg = $&pm"
