@@ -32,6 +32,8 @@ The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. 
 
 Every figure below comes from one `signoff run signoff/sawladder.toml` of 2026-12-23, and the core's own rows from `signoff run signoff/intcore.toml` of the same day. Every whole-filter bench (filter_impulse, filter_thd, ladder_settling) simulates the drawn core of I3 as Magic extracted it, with its wiring capacitance, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. The block benches (opamp_loop, opamp_rails, bias_startup, clkgen_edges, switch_time, filter_noise, twin_ratio, clock_skew) simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure. That run ended in SIGNOFF FAIL, because the pending list it read still held rows of an earlier state of the design, and its planted fault could not start for the same reason. The rows below are as it judged them, and `signoff/pending` now lists every row that failed in it.
 
+The table was not run again after five later changes. The whole-filter benches now simulate the core's own extracted netlist, `layout/extract.tcl`, with its parallel fingers merged and the same capacitance. filter_thd steps at up to 200 ps and reads its small tone over one period. clkgen_edges loads each phase with the filter's switch gates and 1 pF of wire in place of a 3 pF MIM. opamp_loop and core_loop wrap each loop's phase into one turn, which puts the worst differential margin of the 30 opamp_loop samples at 64.3 deg in place of 65.99 deg. The notes on merged fingers, on CI's run time, on the clock's switch load and on the mismatch samples' operating point give each change's figures on its own bench.
+
 The Source column says what the bench simulates: "filter, I3 extracted" for the whole filter with the drawn core, "schematic" for a block bench, "extracted" for the core alone.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
@@ -104,7 +106,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 The table gives each bench's CPU minutes in the sign-off run above, read from every ngspice process with `ps` every 5 s. A bench that ran only for moments shows under 0.1 minute, and a blank is a corner the bench does not run at. opamp_loop at tt, clock_skew and twin_ratio include their 30 mismatch samples. Up to 13 simulations shared the 8 cores for the run's first hour, so these figures run above an idle machine's.
 
-The whole `signoff run signoff/sawladder.toml` took about 2 hours 40 minutes on 8 cores, against the 30 minutes that CI aims at and the two hours it allows. filter_thd is the longest single run. `signoff/pending` lists this under run_time, and the note on CI's run time gives the fixes to make.
+The whole `signoff run signoff/sawladder.toml` took about 2 hours 40 minutes on 8 cores, against the 30 minutes that CI aims at and the two hours it allows. filter_thd is the longest single run. The note on CI's run time gives the four fixes made since, which cut filter_thd at tt from 112.8 to 86.6 CPU minutes and opamp_loop's 30 samples from 276 to about 10. The run is still over the 30 minutes that CI aims at, and `signoff/pending` lists it under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -18,3 +18,7 @@ The first-stage loads need less than the load replica's current, because the tai
 ## Fix, not yet made
 
 Double the cm2 devices to 16 fingers at one unit each, which halves the output offset for about 0.4 mA per op-amp, and feed the load replica from a unit held at the tail's source-drain voltage. A project row on the output common mode of opamp_loop at every corner should then hold it within 30 mV.
+
+## Trial of the fix
+
+A copy of the op-amp with the cm2 devices at 16 fingers, the loads at 54 units and the load replica fed through a new PMOS diode of two input-pair fingers was run with `signoff sim` of opamp_loop on 2026-12-23, with no mismatch. The output common mode fell from 31.5 to 13.0 mV at tt, from 43.9 to 17.0 mV at ss_hot and from 24.2 to 10.1 mV at ff_cold. The margins rose by about 1.5 deg, the DC gain fell by about 2 dB (59.7 dB at ss_hot), and each op-amp drew about 0.4 mA more. At ss_cold the copy found no operating point, with no guess for its new node and about 0.17 V across the new feed device. It was not kept, and the mismatch samples, opamp_rails and the whole filter were not run on it. The op-amp is also drawn in intcore, so the change needs the layout's cm2 devices, loads and one new device redrawn.
