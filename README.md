@@ -32,7 +32,7 @@ The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. 
 
 Every figure below comes from one `signoff run signoff/sawladder.toml` of 2026-12-23, and the core's own rows from `signoff run signoff/intcore.toml` of the same day. Every whole-filter bench (filter_impulse, filter_thd, ladder_settling) simulates the drawn core of I3 as Magic extracted it, with its wiring capacitance, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. The block benches (opamp_loop, opamp_rails, bias_startup, clkgen_edges, switch_time, filter_noise, twin_ratio, clock_skew) simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure. That run ended in SIGNOFF FAIL, because the pending list it read still held rows of an earlier state of the design, and its planted fault could not start for the same reason. The rows below are as it judged them, and `signoff/pending` now lists every row that failed in it.
 
-The table was not run again after five later changes. The whole-filter benches now simulate the core's own extracted netlist, `layout/extract.tcl`, with its parallel fingers merged and the same capacitance. filter_thd steps at up to 200 ps and reads its small tone over one period. clkgen_edges loads each phase with the filter's switch gates and 1 pF of wire in place of a 3 pF MIM. opamp_loop and core_loop wrap each loop's phase into one turn, which puts the worst differential margin of the 30 opamp_loop samples at 64.3 deg in place of 65.99 deg. The notes on merged fingers, on CI's run time, on the clock's switch load and on the mismatch samples' operating point give each change's figures on its own bench.
+Five changes came after that run, and `.ci/run` on a clean clone of commit dd3fe08 on 2026-12-23 ran both configurations again with them. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. The rows that moved by more than 0.01 in their unit now give its figures, and the other rows moved by 0.01 or less. The whole-filter benches now simulate the core's own extracted netlist, `layout/extract.tcl`, with its parallel fingers merged and the same capacitance. filter_thd steps at up to 200 ps and reads its small tone over one period. clkgen_edges loads each phase with the filter's switch gates and 1 pF of wire in place of a 3 pF MIM. opamp_loop and core_loop wrap each loop's phase into one turn, which puts the worst differential margin of the 30 opamp_loop samples at 64.3 deg in place of 65.99 deg. The notes on merged fingers, on CI's run time, on the clock's switch load and on the mismatch samples' operating point give each change's figures on its own bench.
 
 The Source column says what the bench simulates: "filter, I3 extracted" for the whole filter with the drawn core, "schematic" for a block bench, "extracted" for the core alone.
 
@@ -43,7 +43,7 @@ The Source column says what the bench simulates: "filter, I3 extracted" for the 
 | atten_1p25fc | 30 dB or more | filter, I3 extracted | 50.11 | 36.07 | 35.99 | 51.98 | met |
 | ripple to 0.9 fc | 0.5 dB or less | filter, I3 extracted | 0.474 | 0.284 | 0.508 | 0.568 | missed at ss_cold and ff_cold |
 | atten_1p3fc (stretch) | 36 dB or more | filter, I3 extracted | 38.79 | 33.11 | 32.82 | 43.97 | missed at ss_hot and ss_cold, gates nothing |
-| thd at 0.6 Vpp and fc/3 | -55 dBc or better | filter, I3 extracted | -58.52 |  |  |  | met |
+| thd at 0.6 Vpp and fc/3 | -55 dBc or better | filter, I3 extracted | -58.50 |  |  |  | met |
 | power with a full-scale tone | 30 mW or less | filter, I3 extracted | 17.98 |  |  |  | met |
 | snr, estimate from .noise and kT/C | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
 | loop_dm, worst integrator | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
@@ -54,13 +54,13 @@ The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| swing_gain, 0.6 Vpp tone against 0.06 Vpp | within 0.1 dB | filter, I3 extracted | -0.017 | -0.033 | -0.073 | -0.007 | met |
-| swing_thd, 0.6 Vpp tone at fc/3 | -50 dBc or better | filter, I3 extracted | -58.52 | -51.63 | -45.83 | -67.65 | missed at ss_cold |
+| swing_gain, 0.6 Vpp tone against 0.06 Vpp | within 0.1 dB | filter, I3 extracted | -0.017 | -0.034 | -0.073 | -0.007 | met |
+| swing_thd, 0.6 Vpp tone at fc/3 | -50 dBc or better | filter, I3 extracted | -58.50 | -51.50 | -45.88 | -67.26 | missed at ss_cold |
 | swing_cm, output common mode with the tone | within 30 mV of vcm | filter, I3 extracted | 22.5 | 30.8 | 26.6 | 23.5 | missed at ss_hot |
 | stopband_floor, least attenuation from 1.25 fc to 40 MHz | 30 dB or more | filter, I3 extracted | 36.28 | 31.92 | 31.73 | 39.53 | met |
 | coupled_settling, I4 at 11 ns into a held phase | 0.1 % or less | filter, I3 extracted |  | 6.51 |  |  | missed |
-| clock_window, settling window at 47 % duty | 11 ns or more | schematic | 11.32 | 11.05 | 11.07 | 11.46 | met |
-| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | schematic | 0.065 | 0.086 | 0.101 | 0.047 | met |
+| clock_window, settling window at 47 % duty | 11 ns or more | schematic | 11.34 | 11.11 | 11.13 | 11.47 | met |
+| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
 | rails_start, output common mode after either rail | 50 mV or less from vcm | schematic | 28.8 | 36.0 | 41.0 | 23.4 | met |
 | switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
@@ -73,7 +73,7 @@ Each mismatch row runs 30 samples at tt with fixed seeds, the kit's mismatch mod
 
 | Row | Limit | Figure over 30 samples | State |
 |---|---|---|---|
-| loop_dm_mismatch, worst integrator | 60 deg or more | 65.99 deg (sample 2) | met |
+| loop_dm_mismatch, worst integrator | 60 deg or more | 64.33 deg (sample 26) | met |
 | loop_cm_mismatch, worst integrator | 45 deg or more | 92.80 deg (sample 23) | met |
 | output_cm_mismatch, furthest integrator | within 30 mV of vcm | 51.1 mV (sample 24) | missed |
 | clock_skew, p1 against p2 sampling edge, sigma | 10 ps or less | 5.92 ps, mean -35.0 ps | met |
@@ -104,23 +104,23 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The table gives each bench's CPU minutes in the sign-off run above, read from every ngspice process with `ps` every 5 s. A bench that ran only for moments shows under 0.1 minute, and a blank is a corner the bench does not run at. opamp_loop at tt, clock_skew and twin_ratio include their 30 mismatch samples. Up to 13 simulations shared the 8 cores for the run's first hour, so these figures run above an idle machine's.
+The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit dd3fe08 on 2026-12-23, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew and twin_ratio add up their 30 mismatch samples, and a blank is a corner the bench does not run at.
 
-The whole `signoff run signoff/sawladder.toml` took about 2 hours 40 minutes on 8 cores, against the 30 minutes that CI aims at and the two hours it allows. filter_thd is the longest single run. The note on CI's run time gives the four fixes made since, which cut filter_thd at tt from 112.8 to 86.6 CPU minutes and opamp_loop's 30 samples from 276 to about 10. The run is still over the 30 minutes that CI aims at, and `signoff/pending` lists it under run_time.
+The whole `.ci/run` took 80.6 minutes on 8 cores, inside the two hours that CI allows and well over the 30 minutes that it aims at. filter_thd is the longest single run. The note on CI's run time gives the four fixes that brought the run down from about 2 hours 40 minutes, and `signoff/pending` lists the rest under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| filter_thd | 112.8 | 115.4 | 128.8 | 124.4 |
-| filter_impulse | 43.2 | 43.1 | 48.3 | 47.0 |
-| ladder_settling |  | 7.7 |  |  |
-| opamp_loop | 276.4 | 1.6 | 2.1 | 1.5 |
-| clock_skew | 16.8 |  |  |  |
-| opamp_rails | 1.3 | 1.2 | 1.1 | 1.4 |
-| clkgen_edges | 0.5 | 0.5 | 0.6 | 0.6 |
-| bias_startup | 0.3 | 0.3 | 0.2 | 0.2 |
-| switch_time |  | under 0.1 |  |  |
-| filter_noise | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
-| twin_ratio | under 0.1 |  |  |  |
+| filter_thd | 69.1 | 69.0 | 75.8 | 72.8 |
+| filter_impulse | 42.4 | 42.2 | 46.2 | 44.6 |
+| ladder_settling |  | 7.1 |  |  |
+| opamp_loop | 8.8 | 0.4 | 1.5 | 0.3 |
+| clock_skew | 20.1 |  |  |  |
+| opamp_rails | 1.3 | 1.2 | 1.4 | 1.6 |
+| clkgen_edges | 0.8 | 0.7 | 0.7 | 0.6 |
+| bias_startup | 0.5 | 0.6 | 0.5 | 0.6 |
+| twin_ratio | 0.2 |  |  |  |
+| filter_noise | 0.1 | 0.1 | 0.1 | 0.1 |
+| switch_time |  | under 0.1 | under 0.1 |  |
 
 ## Files
 
