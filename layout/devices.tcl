@@ -63,43 +63,13 @@ set track_pairs {
 }
 
 # Parse the netlist
-# Continuation lines are joined, comments dropped, and each subcircuit kept as word lists.
-regsub -all {\n\+} $netlist_text { } netlist_text
-set current ""
-foreach line [split $netlist_text \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "*"} continue
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-        set current [lindex $words 1]
-        set subckt_ports($current) [lrange $words 2 end]
-        set subckt_lines($current) {}
-    } elseif {$first eq ".ends"} {
-        set current ""
-    } elseif {$current ne ""} {
-        lappend subckt_lines($current) $words
-    }
-}
+source [file join $layout_dir netlist.tcl]
+netlist::parse $netlist_text subckt_ports subckt_lines
 foreach needed {intcore opamp cmfb} {
     if {![info exists subckt_lines($needed)]} {
         puts stderr "intcore: the netlist has no subcircuit $needed"
         exit 1
     }
-}
-
-# Split an instance line into its name, nets, model and parameters
-proc split_instance {words} {
-    set nets {}
-    set params [dict create]
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nets $word
-        }
-    }
-    return [list [lindex $words 0] [lrange $nets 0 end-1] [lindex $nets end] $params]
 }
 
 # Turn a SPICE length into um
@@ -113,12 +83,12 @@ proc microns {value} {
 # Inner nets keep the instance name as a prefix.
 set devices {}
 foreach words $subckt_lines(intcore) {
-    lassign [split_instance $words] name nets model params
+    lassign [netlist::split_instance $words] name nets model params
     if {$model ni {opamp cmfb}} continue
     set map [dict create]
     foreach port $subckt_ports($model) net $nets { dict set map $port $net }
     foreach inner $subckt_lines($model) {
-        lassign [split_instance $inner] dname dnets dmodel dparams
+        lassign [netlist::split_instance $inner] dname dnets dmodel dparams
         set mapped {}
         foreach net $dnets {
             if {[dict exists $map $net]} {

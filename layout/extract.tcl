@@ -20,39 +20,13 @@ foreach needed [list $gds_path $netlist_path] {
 file delete $output_path
 
 # Parse the schematic netlist
-# Continuation lines are joined, comments dropped, and each subcircuit kept as word lists.
+source layout/netlist.tcl
 set handle [open $netlist_path]
-set netlist_text [read $handle]
+netlist::parse [read $handle] subckt_ports subckt_lines
 close $handle
-regsub -all {\n\+} $netlist_text { } netlist_text
-set current ""
-foreach line [split $netlist_text \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "*"} continue
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-        set current [lindex $words 1]
-        set subckt_ports($current) [lrange $words 2 end]
-        set subckt_lines($current) {}
-    } elseif {$first eq ".ends"} {
-        set current ""
-    } elseif {$current ne ""} {
-        lappend subckt_lines($current) $words
-    }
-}
 if {![info exists subckt_lines(intcore)]} {
     puts stderr "extract: $netlist_path has no subcircuit intcore"
     exit 1
-}
-
-# Keep an instance's nets, leaving out its model and parameters
-proc instance_nets {words} {
-    set nets {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] < 0} { lappend nets $word }
-    }
-    return [lrange $nets 0 end-1]
 }
 
 # Name each device's nets in the core's terms
@@ -61,7 +35,7 @@ proc instance_nets {words} {
 set device_nets [dict create]
 foreach words $subckt_lines(intcore) {
     set name [lindex $words 0]
-    set nets [instance_nets $words]
+    set nets [lindex [netlist::split_instance $words] 1]
     set model [lindex [lsearch -inline -all -not $words *=*] end]
     if {![info exists subckt_lines($model)]} {
         dict set device_nets $name $nets
@@ -71,7 +45,7 @@ foreach words $subckt_lines(intcore) {
     foreach port $subckt_ports($model) net $nets { dict set map $port $net }
     foreach inner $subckt_lines($model) {
         set core_nets {}
-        foreach net [instance_nets $inner] {
+        foreach net [lindex [netlist::split_instance $inner] 1] {
             if {[dict exists $map $net]} {
                 lappend core_nets [dict get $map $net]
             } else {
@@ -147,20 +121,6 @@ if {[lsort $magic_ports] ne [lsort $core_ports]} {
     exit 1
 }
 
-# Split a device line into its nets, model and parameters
-proc split_device {words} {
-    set nets {}
-    set params [dict create]
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nets $word
-        }
-    }
-    return [list [lrange $nets 0 end-1] [lindex $nets end] $params]
-}
-
 # Turn a SPICE value into a number
 proc value_of {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -184,7 +144,7 @@ proc group_key {nets model params} {
 # then multiplies, though end fingers have larger diffusions. Each merged device
 # takes its fingers' mean junction instead.
 foreach words $fingers {
-    lassign [split_device $words] nets model params
+    lassign [lrange [netlist::split_instance $words] 1 end] nets model params
     if {![string match sg13_*mos $model]} continue
     set key [group_key $nets $model $params]
     incr count($key)
@@ -202,7 +162,7 @@ foreach words $fingers {
 set merged {}
 set finger_total 0
 foreach words $body {
-    lassign [split_device $words] nets model params
+    lassign [lrange [netlist::split_instance $words] 1 end] nets model params
     if {![string match sg13_*mos $model]} {
         lappend merged $words
         continue
@@ -241,7 +201,7 @@ puts "extract: merged $finger_count transistors into [array size count]"
 # Nodes of a device or capacitor line
 proc line_nodes {words} {
     if {[string index [lindex $words 0] 0] in {C c}} { return [lrange $words 1 2] }
-    return [lindex [split_device $words] 0]
+    return [lindex [netlist::split_instance $words] 1]
 }
 
 # Rename nets after device terminals
@@ -309,7 +269,7 @@ foreach words $merged {
         lappend capacitors $words
         continue
     }
-    lassign [split_device $words] nets model params
+    lassign [lrange [netlist::split_instance $words] 1 end] nets model params
     foreach node $nets { dict set device_nodes $node 1 }
     if {[string match sg13_*mos $model]} { lappend words pre_layout=0 }
     lappend devices $words
