@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout synthesis sim test unit signoff crossings clean
+.PHONY: all netlists layout synthesis sim flow test unit signoff crossings clean
 
 all: netlists layout
 
@@ -52,6 +52,10 @@ layout/intcore.png: build/layout/intcore.gds layout/picture.py
 # Write the ladder's capacitors again
 synthesis:
 	tclsh synthesis/ladder.tcl
+
+# Place and route the sequencer at the slow and fast corners
+flow:
+	tclsh flow/ctrl_flow.tcl
 
 # Run the whole filter at typical
 sim: netlists
