@@ -124,33 +124,33 @@ xp5n sum5n vss vss cap_p5
 
 * Input branch into I1
 * Each twin samples one input on the other phase and dumps on the opposite input, so I1 receives C (vin(n) + vin(n-1)).
-xinap top1ap inap vss cap_in
+xinap top1ap inap vss cap_in_a
 xinapswitch inap vinp vinn p2d p1d vss bottom_switch
-xinbp top1bp inbp vss cap_in
+xinbp top1bp inbp vss cap_in_b
 xinbpswitch inbp vinp vinn p1d p2d vss bottom_switch
-xinan top1an inan vss cap_in
+xinan top1an inan vss cap_in_a
 xinanswitch inan vinn vinp p2d p1d vss bottom_switch
-xinbn top1bn inbn vss cap_in
+xinbn top1bn inbn vss cap_in_b
 xinbnswitch inbn vinn vinp p1d p2d vss bottom_switch
 
 * Termination of I1, delay-free, direct
-xt1ap top1ap t1ap vss cap_t1
+xt1ap top1ap t1ap vss cap_t1_a
 xt1apswitch t1ap out1p vcm p1d p2d vss bottom_switch
-xt1bp top1bp t1bp vss cap_t1
+xt1bp top1bp t1bp vss cap_t1_b
 xt1bpswitch t1bp out1p vcm p2d p1d vss bottom_switch
-xt1an top1an t1an vss cap_t1
+xt1an top1an t1an vss cap_t1_a
 xt1answitch t1an out1n vcm p1d p2d vss bottom_switch
-xt1bn top1bn t1bn vss cap_t1
+xt1bn top1bn t1bn vss cap_t1_b
 xt1bnswitch t1bn out1n vcm p2d p1d vss bottom_switch
 
 * Y2 into I1, delayed, crossed
-xe21ap top1ap e21ap vss cap_e21
+xe21ap top1ap e21ap vss cap_e21_a
 xe21apswitch e21ap out2n vcm p2d p1d vss bottom_switch_wide
-xe21bp top1bp e21bp vss cap_e21
+xe21bp top1bp e21bp vss cap_e21_b
 xe21bpswitch e21bp out2n vcm p1d p2d vss bottom_switch_wide
-xe21an top1an e21an vss cap_e21
+xe21an top1an e21an vss cap_e21_a
 xe21answitch e21an out2p vcm p2d p1d vss bottom_switch_wide
-xe21bn top1bn e21bn vss cap_e21
+xe21bn top1bn e21bn vss cap_e21_b
 xe21bnswitch e21bn out2p vcm p1d p2d vss bottom_switch_wide
 
 * V3 into I1, unswitched, crossed
@@ -158,43 +158,43 @@ xb13p sum1p out3n vss cap_b13
 xb13n sum1n out3p vss cap_b13
 
 * V1 into I2, delay-free, crossed
-xd12ap top2ap d12ap vss cap_d12
+xd12ap top2ap d12ap vss cap_d12_a
 xd12apswitch d12ap out1n vcm p1d p2d vss bottom_switch
-xd12bp top2bp d12bp vss cap_d12
+xd12bp top2bp d12bp vss cap_d12_b
 xd12bpswitch d12bp out1n vcm p2d p1d vss bottom_switch
-xd12an top2an d12an vss cap_d12
+xd12an top2an d12an vss cap_d12_a
 xd12answitch d12an out1p vcm p1d p2d vss bottom_switch
-xd12bn top2bn d12bn vss cap_d12
+xd12bn top2bn d12bn vss cap_d12_b
 xd12bnswitch d12bn out1p vcm p2d p1d vss bottom_switch
 
 * V3 into I2, delay-free, direct
-xd32ap top2ap d32ap vss cap_d32
+xd32ap top2ap d32ap vss cap_d32_a
 xd32apswitch d32ap out3p vcm p1d p2d vss bottom_switch
-xd32bp top2bp d32bp vss cap_d32
+xd32bp top2bp d32bp vss cap_d32_b
 xd32bpswitch d32bp out3p vcm p2d p1d vss bottom_switch
-xd32an top2an d32an vss cap_d32
+xd32an top2an d32an vss cap_d32_a
 xd32answitch d32an out3n vcm p1d p2d vss bottom_switch
-xd32bn top2bn d32bn vss cap_d32
+xd32bn top2bn d32bn vss cap_d32_b
 xd32bnswitch d32bn out3n vcm p2d p1d vss bottom_switch
 
 * Y2 into I3, delayed, direct
-xe23ap top3ap e23ap vss cap_e23
+xe23ap top3ap e23ap vss cap_e23_a
 xe23apswitch e23ap out2p vcm p2d p1d vss bottom_switch_wide
-xe23bp top3bp e23bp vss cap_e23
+xe23bp top3bp e23bp vss cap_e23_b
 xe23bpswitch e23bp out2p vcm p1d p2d vss bottom_switch_wide
-xe23an top3an e23an vss cap_e23
+xe23an top3an e23an vss cap_e23_a
 xe23answitch e23an out2n vcm p2d p1d vss bottom_switch_wide
-xe23bn top3bn e23bn vss cap_e23
+xe23bn top3bn e23bn vss cap_e23_b
 xe23bnswitch e23bn out2n vcm p1d p2d vss bottom_switch_wide
 
 * Y4 into I3, delayed, crossed
-xe43ap top3ap e43ap vss cap_e43
+xe43ap top3ap e43ap vss cap_e43_a
 xe43apswitch e43ap out4n vcm p2d p1d vss bottom_switch_wide
-xe43bp top3bp e43bp vss cap_e43
+xe43bp top3bp e43bp vss cap_e43_b
 xe43bpswitch e43bp out4n vcm p1d p2d vss bottom_switch_wide
-xe43an top3an e43an vss cap_e43
+xe43an top3an e43an vss cap_e43_a
 xe43answitch e43an out4p vcm p2d p1d vss bottom_switch_wide
-xe43bn top3bn e43bn vss cap_e43
+xe43bn top3bn e43bn vss cap_e43_b
 xe43bnswitch e43bn out4p vcm p1d p2d vss bottom_switch_wide
 
 * V1 into I3, unswitched, crossed
@@ -206,43 +206,43 @@ xb35p sum3p voutn vss cap_b35
 xb35n sum3n voutp vss cap_b35
 
 * V3 into I4, delay-free, crossed
-xd34ap top4ap d34ap vss cap_d34
+xd34ap top4ap d34ap vss cap_d34_a
 xd34apswitch d34ap out3n vcm p1d p2d vss bottom_switch_wide
-xd34bp top4bp d34bp vss cap_d34
+xd34bp top4bp d34bp vss cap_d34_b
 xd34bpswitch d34bp out3n vcm p2d p1d vss bottom_switch_wide
-xd34an top4an d34an vss cap_d34
+xd34an top4an d34an vss cap_d34_a
 xd34answitch d34an out3p vcm p1d p2d vss bottom_switch_wide
-xd34bn top4bn d34bn vss cap_d34
+xd34bn top4bn d34bn vss cap_d34_b
 xd34bnswitch d34bn out3p vcm p2d p1d vss bottom_switch_wide
 
 * V5 into I4, delay-free, direct
-xd54ap top4ap d54ap vss cap_d54
+xd54ap top4ap d54ap vss cap_d54_a
 xd54apswitch d54ap voutp vcm p1d p2d vss bottom_switch
-xd54bp top4bp d54bp vss cap_d54
+xd54bp top4bp d54bp vss cap_d54_b
 xd54bpswitch d54bp voutp vcm p2d p1d vss bottom_switch
-xd54an top4an d54an vss cap_d54
+xd54an top4an d54an vss cap_d54_a
 xd54answitch d54an voutn vcm p1d p2d vss bottom_switch
-xd54bn top4bn d54bn vss cap_d54
+xd54bn top4bn d54bn vss cap_d54_b
 xd54bnswitch d54bn voutn vcm p2d p1d vss bottom_switch
 
 * Termination of I5, delay-free, direct
-xt5ap top5ap t5ap vss cap_t5
+xt5ap top5ap t5ap vss cap_t5_a
 xt5apswitch t5ap voutp vcm p1d p2d vss bottom_switch
-xt5bp top5bp t5bp vss cap_t5
+xt5bp top5bp t5bp vss cap_t5_b
 xt5bpswitch t5bp voutp vcm p2d p1d vss bottom_switch
-xt5an top5an t5an vss cap_t5
+xt5an top5an t5an vss cap_t5_a
 xt5answitch t5an voutn vcm p1d p2d vss bottom_switch
-xt5bn top5bn t5bn vss cap_t5
+xt5bn top5bn t5bn vss cap_t5_b
 xt5bnswitch t5bn voutn vcm p2d p1d vss bottom_switch
 
 * Y4 into I5, delayed, direct
-xe45ap top5ap e45ap vss cap_e45
+xe45ap top5ap e45ap vss cap_e45_a
 xe45apswitch e45ap out4p vcm p2d p1d vss bottom_switch_wide
-xe45bp top5bp e45bp vss cap_e45
+xe45bp top5bp e45bp vss cap_e45_b
 xe45bpswitch e45bp out4p vcm p1d p2d vss bottom_switch_wide
-xe45an top5an e45an vss cap_e45
+xe45an top5an e45an vss cap_e45_a
 xe45answitch e45an out4n vcm p2d p1d vss bottom_switch_wide
-xe45bn top5bn e45bn vss cap_e45
+xe45bn top5bn e45bn vss cap_e45_b
 xe45bnswitch e45bn out4n vcm p1d p2d vss bottom_switch_wide
 
 * V3 into I5, unswitched, crossed

@@ -226,6 +226,7 @@ test coefficients-corners {coefficients stay within 0.1 % at the capacitor corne
 
 test ngspice-values {ngspice's cap_cmim agrees with the parsed capacitance} -body {
     # Measure every capacitor by its AC current at 1 MHz, bottom plate and vss grounded
+    # The 25 capacitors and the 22 named twins of the 11 double-sampled branches make 47.
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set deck [file join $scratch capacitors.cir]
     set channel [open $deck w]
@@ -262,7 +263,7 @@ test ngspice-values {ngspice's cap_cmim agrees with the parsed capacitance} -bod
         if {abs($value/[lindex [dict get $caps $name] 0] - 1.0) > 1e-5} {lappend misses $name}
     }
     list $count $misses
-} -result {25 {}}
+} -result {47 {}}
 
 test equal-peaks {every integrator's peak over 0 to fs/2 equals the output's} -body {
     set peaks [lrepeat 5 0.0]

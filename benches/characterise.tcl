@@ -1,0 +1,212 @@
+# Block characterisation for the model
+# model_match and image source this file. Each runs its decks through the sign-off header and
+# netlist at its own corner and sample, and writes the model's parameter file from what they
+# measure, so that no figure is typed in and no result passes between benches.
+
+namespace eval characterise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable twin_branches {in t1 e21 d12 d32 e23 e43 d34 d54 t5 e45}
+
+    # Steps of the model's settling solution in each window
+    variable substeps 64
+}
+source [file join $characterise::root measure network.tcl]
+source [file join $characterise::root measure noise.tcl]
+source [file join $characterise::root model parameters.tcl]
+
+# Read the sign-off environment
+proc characterise::environment {bench} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            error "$bench: $name is not set"
+        }
+    }
+    dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        folder $env(SIGNOFF_DIR) corner $env(SIGNOFF_CORNER)
+}
+
+# Run one deck in the run's folder
+# ngspice's output goes to NAME.log. A deck that stops on an error, or prints a line that
+# starts with "Error", fails the bench.
+proc characterise::run_deck {folder name} {
+    set deck [file join $folder $name.sp]
+    set status [catch {exec sh -c "cd [list $folder] && ngspice -b [list $deck]" 2>@1} output]
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status || [regexp -line {^\s*Error} $output]} {
+        error "ngspice failed on $name, see $name.log"
+    }
+    return $output
+}
+
+# Circuit part of a plain deck
+# Drops the title, the analysis lines and the control block, and puts the project's root for $ROOT.
+proc characterise::circuit {path} {
+    variable root
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {set inside 1}
+        if {!$inside && $word ni {.tran .ac .dc .op .end}} {
+            lappend kept [string map [list {$ROOT} $root] $line]
+        }
+        if {$word eq ".endc"} {set inside 0}
+    }
+    if {$inside} {
+        error "$path has a control block that never ends"
+    }
+    join $kept \n
+}
+
+# Op-amps in their networks
+proc characterise::opamps {setup} {
+    variable root
+    set folder [dict get $setup folder]
+    set loads [noise::read_loads [file join $root spice ladder_caps.spice]]
+    network::deck [file join $folder network.sp] [dict get $setup header] \
+        [dict get $setup netlist] $root $loads
+    puts "characterise: op-amps in their networks"
+    run_deck $folder network
+    network::figures $folder [network::betas $loads]
+}
+
+# Twin capacitors and sampling edges
+# twin_ratio's capacitors and clock_skew's clock generator share one deck, so that both take
+# the same mismatch draw. Each capacitor's value is its AC current at 1 MHz over 2 pi f.
+proc characterise::edges {setup} {
+    variable root
+    variable twin_branches
+    set folder [dict get $setup folder]
+    set channel [open [file join $folder edges.sp] w]
+    puts $channel "twin capacitors and sampling edges"
+    puts $channel ".include [dict get $setup header]"
+    puts $channel ".include [dict get $setup netlist]"
+    puts $channel [circuit [file join $root benches twin_ratio.sp]]
+    puts $channel [circuit [file join $root benches clock_skew.sp]]
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "ac lin 1 1meg 1meg"
+    foreach branch $twin_branches {
+        foreach twin {a b} {
+            foreach side {p n} {
+                puts $channel "let c = mag(i(v$branch$twin$side))/(2*pi*1e6)"
+                puts $channel "echo \"capacitance $branch $twin $side \$&c\""
+            }
+        }
+    }
+    puts $channel "save v(p1) v(p2) v(vdd)"
+    puts $channel "tran 2p 130n 0 2p"
+    puts $channel "meas tran supply avg v(vdd) from=50n to=100n"
+    puts $channel "let middle = 0.5*supply"
+    puts $channel "meas tran p1_fall when v(p1)=\$&middle fall=1 td=75n"
+    puts $channel "let after = p1_fall"
+    puts $channel "meas tran p2_fall when v(p2)=\$&middle fall=1 td=\$&after"
+    puts $channel "let skew = p2_fall - p1_fall - 12.5e-9"
+    puts $channel "echo \"skew \$&skew\""
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+    puts "characterise: twin capacitors and sampling edges"
+    set output [run_deck $folder edges]
+    read_edges $output
+}
+
+# Read the edges deck's lines
+# Returns a dict with skew (s) and each twin's capacitance per side, NAME.TWIN -> {p n}.
+proc characterise::read_edges {output} {
+    variable twin_branches
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^capacitance (\w+) ([ab]) ([pn]) (\S+)$} [string trim $line] -> branch twin side value]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "twin $branch $twin $side reads '$value'"
+            }
+            dict set values $branch.$twin.$side $value
+        } elseif {[regexp {^skew (\S+)$} [string trim $line] -> value]} {
+            if {![string is double -strict $value] || abs($value) > 1e-9} {
+                error "the sampling-edge skew reads '$value'"
+            }
+            dict set values skew $value
+        }
+    }
+    if {![dict exists $values skew]} {
+        error "the edges deck printed no skew"
+    }
+    foreach branch $twin_branches {
+        foreach twin {a b} {
+            foreach side {p n} {
+                if {![dict exists $values $branch.$twin.$side]} {
+                    error "the edges deck printed no capacitance for $branch $twin $side"
+                }
+            }
+        }
+    }
+    return $values
+}
+
+# Model parameters
+# The differential path sees the mean of a twin's two sides. Without an edges run the twins
+# take the synthesis value, as the integrating, bridging and pad capacitors always do.
+proc characterise::parameter_set {opamps edges nonlinear} {
+    variable root
+    variable twin_branches
+    set nominal [parameters::nominal [file join $root spice ladder_caps.spice]]
+    set caps [dict get $nominal cap]
+    set skew 0.0
+    if {$edges ne {}} {
+        set skew [format %.6g [dict get $edges skew]]
+        foreach branch $twin_branches {
+            foreach twin {a b} {
+                set p [dict get $edges $branch.$twin.p]
+                set n [dict get $edges $branch.$twin.n]
+                dict set caps $branch.$twin [format %.7g [expr {($p + $n)/2.0}]]
+            }
+        }
+    }
+    set values [dict create period 25e-9 window 11e-9 skew $skew nonlinear $nonlinear \
+        substeps $characterise::substeps cap $caps]
+    dict for {k figures} $opamps {
+        foreach field {gain ugf pole2 slew cubic} {
+            dict set values opamp $k $field [format %.6g [dict get $figures $field]]
+        }
+    }
+    return $values
+}
+
+# Run the model
+# Returns the figures that model/run.tcl prints.
+proc characterise::model {mode parameter_file folder} {
+    variable root
+    puts "characterise: model, $mode"
+    if {[catch {exec tclsh [file join $root model run.tcl] $mode $parameter_file $folder 2>@1} output]} {
+        error "the model failed: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                error "the model printed $name = $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Print the op-amp figures
+proc characterise::report {opamps} {
+    dict for {k figures} $opamps {
+        puts [format "opamp_%d_gain_db = %.2f" $k [expr {20*log10([dict get $figures gain])}]]
+        puts [format "opamp_%d_ugf_mhz = %.1f" $k [expr {[dict get $figures ugf]/1e6}]]
+        puts [format "opamp_%d_pole2_mhz = %.1f" $k [expr {[dict get $figures pole2]/1e6}]]
+        puts [format "opamp_%d_margin_deg = %.2f" $k [dict get $figures margin]]
+        puts [format "opamp_%d_slew_v_per_us = %.1f" $k [expr {[dict get $figures slew]/1e6}]]
+        puts [format "opamp_%d_cubic_per_v2 = %.4f" $k [dict get $figures cubic]]
+    }
+}
