@@ -41,7 +41,7 @@ build/layout/intcore.gds: layout/intcore.tcl layout/devices.tcl layout/netlist.t
 
 # Extract the integrator core with its fingers merged
 # A Tcl error leaves Magic with status 0, so the rule checks that the netlist was written.
-build/layout/intcore_extracted.spice: build/layout/intcore.gds layout/extract.tcl layout/netlist.tcl build/netlist/intcore.spice
+build/layout/intcore_extracted.spice: build/layout/intcore.gds layout/extract.tcl layout/merge.tcl layout/netlist.tcl build/netlist/intcore.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
 	@test -s $@ || { echo "extract: $@ was not written"; exit 1; }
 
