@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout synthesis sim flow test unit signoff crossings clean
+.PHONY: all netlists layout synthesis sim flow sweep test unit signoff crossings clean
 
 all: netlists layout
 
@@ -56,6 +56,27 @@ synthesis:
 # Place and route the sequencer at the slow and fast corners
 flow:
 	tclsh flow/ctrl_flow.tcl
+
+# Sweep the model over every corner
+# Its long records stay outside CI. Each corner runs in its own folder, side by side, and
+# doc/sweep.md records the figures with the date of the run, misses too.
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+sweep: netlists
+	@rm -rf build/sweep
+	@status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+		echo "sweep: model at $$corner"; \
+		signoff sim sweep/sweep.toml model_sweep --corner $$corner -j 1 --out build/sweep/$$corner \
+			> build/sweep-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SWEEP_CORNERS); do cat build/sweep-$$corner.log; done; \
+	exit $$status
+	@mkdir -p build/sweep/all
+	@for corner in $(SWEEP_CORNERS); do \
+		cp -r build/sweep/$$corner/spec/model_sweep/$$corner build/sweep/all/$$corner; \
+	done
+	tclsh scripts/sweep.tcl build/sweep/all $$(date +%F) doc/sweep.md
 
 # Run the whole filter at typical
 sim: netlists

@@ -65,7 +65,21 @@ The project adds its own rows beside the specification's.
 | switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
 
-The image, model_f3db and ctrl rows wait for the model, the image bench and the sequencer's bench and flow, and stand in `signoff/pending`.
+The model, the image and the sequencer's rows are new since that CI run. The figures below come from `signoff sim signoff/sawladder.toml BENCH --corner tt` of each bench on 2026-12-23, the image with its 30 mismatch samples.
+
+| Row | Limit | Source | Figure | State |
+|---|---|---|---|---|
+| image at 40 MHz - fin, 0.6 Vpp at fc/3, 3 sigma | -50 dBc or better | model, twins and skew from transistors | -74.2 dBc (0.000195) | met |
+| image_worst, worst of 30 samples (stretch) | -50 dBc or better | model, twins and skew from transistors | -75.7 dBc (sample 19) | met, gates nothing |
+| model_f3db, model against transistors | within 1 % | model and filter, I3 extracted | +1.8 % at tt | missed |
+| model_thd, model's THD against the transistors' at tt | within 3 dB | model and filter, I3 extracted | -91.2 against -58.5 dBc | missed |
+| ctrl_failures, self-checking bench | 0 | RTL | 0 | met |
+| ctrl_reset, outputs unknown after reset | 0 | RTL | 0 | met |
+| ctrl_setup, worst setup slack, slow and fast with 5 % derate | 0 ns or more | routed kit cells | 3.975 | met |
+| ctrl_hold, worst hold slack | 0 ns or more | routed kit cells | 0.122 | met |
+| ctrl_route, routing violations | 0 | routed kit cells | 0 | met |
+
+The model_f3db figure compares the model's 9.992 MHz at tt with the transistors' 9.818 MHz from the CI run, and the model_thd figure the model's -91.2 dBc with filter_thd's -58.5 dBc from the same run. The notes on the model's corner and on its distortion say what the model leaves out.
 
 ### Mismatch
 
@@ -97,6 +111,10 @@ The core is 657 um by 176 um, 0.115 mm2.
 I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`, by the Magic script `layout/intcore.tcl`. `make layout` writes its GDS and Magic views under `build/` and draws the picture below again. The array's 28 plates sit in a common-centroid pattern inside a ring of dummies, and the input pair is interdigitated. The core's guide is `doc/intcore.md`.
 
 ![intcore layout, drawn by layout/picture.py from the GDS that make layout writes](layout/intcore.png)
+
+## The model
+
+`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, the five op-amps settle together through the bridging capacitors within the 11 ns window, and each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`) and, for the image, from every twin pair and the sampling-edge skew with the sample's mismatch. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The notes on the model's corner and on its distortion say where it and the transistors still part.
 
 ## Crossings
 
@@ -130,17 +148,20 @@ The whole `.ci/run` took 80.6 minutes on 8 cores, inside the two hours that CI a
 | `spice/` | the ladder, the top cell and the capacitor file that `synthesis/ladder.tcl` writes |
 | `layout/` | the Magic script that draws intcore, its device helpers, the GDS fix-up and the picture |
 | `rtl/`, `synth/` | the sequencer and its Yosys script to kit cells |
+| `flow/` | the sequencer's place and route through the kit's stock OpenROAD flow |
+| `model/` | the filter's real-number SystemVerilog model, its parameter file and its runner |
+| `sweep/` | the configuration that `make sweep` runs the model's corner sweep with |
 | `benches/` | the benches that `signoff` runs |
 | `measure/` | the response, distortion and noise measurements the benches use |
 | `crossings/` | the crossings script that `make crossings` runs |
-| `scripts/` | the tables of results and run times in this page |
+| `scripts/` | the tables of results and run times in this page, and the sweep's page |
 | `signoff/` | the two configurations, their locked limits and the pending list |
 | `tests/` | the tcltest suites, their cases and the planted faults |
 | `doc/` | the guides to the op-amp and the drawn core, the design review, the crossings and the notes on each design failure |
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, tclsh with tcllib, a Python with the KLayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
+You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with its flow scripts in `FLOW_HOME`, tclsh with tcllib, a Python with the KLayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
 
 | Command | What it does |
 |---|---|
@@ -149,6 +170,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, tcl
 | `make layout` | draws intcore into `build/layout/` and its picture |
 | `make sim` | runs the whole filter at typical and prints its response rows |
 | `make crossings` | runs the crossings outside CI and writes `doc/crossings.md` |
+| `make sweep` | runs the model at every corner with a long full-scale tone outside CI and writes `doc/sweep.md` |
+| `make flow` | places and routes the sequencer at the slow and fast corners |
 | `make test` | runs the tcltest suites, then `signoff run` on both configurations in `signoff/` side by side |
 | `bash .ci/run` | installs the Debian packages, builds from source and runs `make test` |
 
