@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout synthesis sim flow sweep test unit signoff crossings clean
+.PHONY: all netlists layout synthesis sim flow sweep plots test unit signoff crossings clean
 
 all: netlists layout
 
@@ -77,6 +77,10 @@ sweep: netlists
 		cp -r build/sweep/$$corner/spec/model_sweep/$$corner build/sweep/all/$$corner; \
 	done
 	tclsh scripts/sweep.tcl build/sweep/all $$(date +%F) doc/sweep.md
+
+# Draw the datasheet's plots from the last sign-off run
+plots:
+	tclsh doc/plots.tcl build/signoff/sawladder/spec
 
 # Run the whole filter at typical
 sim: netlists

@@ -15,6 +15,8 @@ sawladder is the receive-channel filter of an automotive wired-link transceiver.
 
 The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. The synthesis script writes every capacitor, and the passive input branch of twin capacitors makes the 1+z^-1 term without a sixth op-amp. Each integrator is a two-stage op-amp with a double-sampled switched-capacitor common-mode feedback. Every switch is an NMOS with bottom-plate early-phase sampling.
 
+The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and every row at every corner with the run that made it.
+
 ## Ports
 
 | Port | Direction | Use |

@@ -2,12 +2,33 @@
 
 ## What was seen
 
-With the op-amps characterised in their networks at tt, the model's impulse response gives a -3 dB frequency of 9.992 MHz (`signoff sim signoff/sawladder.toml model_match --corner tt` on 2026-12-23, parameter file in its run folder). The whole filter on transistors gave 9.818 MHz at tt in the CI run of dd3fe08. The model reads 1.8 % high against the 1 % that model_f3db allows. With ideal op-amps the model gives 10.000 MHz, so the op-amps' finite gain, bandwidth and second pole move it by only 0.08 %.
+`signoff sim signoff/sawladder.toml model_match --corner tt` on 2026-12-23 gave these figures. The model ran with the op-amps characterised in their networks in the same command, and the whole filter ran the same impulse on transistors beside it.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| -3 dB frequency | 9.992 MHz | 9.818 MHz |
+| f3db_error_pct | +1.78 % | |
+| Ripple to 0.9 fc | 0.203 dB | 0.474 dB |
+| Attenuation at 1.25 fc | 45.5 dB | 50.1 dB |
+| Sum of the impulse response, for a 0.3 V impulse | 0.2993 | 0.3152 |
+
+model_f3db allows 1 %. With ideal op-amps the model gives 10.000 MHz, so the op-amps' measured gain, bandwidth and second pole move it by only 0.08 % at tt. The response of each, read at the same frequencies from the same 192 samples, agrees within 0.03 dB up to 5 MHz. The transistors fall 0.40 dB below the model at 9 MHz, 1.64 dB at 10 MHz, and their first notch lies near 12.5 MHz where the model's lies near 13 MHz. The datasheet's response plot shows more than a shift. The transistors' passband sags by 0.45 dB near 9 MHz where the model's peaks, and their second notch, near 17 MHz in the model, is filled in to about -47 dB. The second notch comes from the bridging capacitors between I3 and I5, and I3 is the drawn core, so loss or a phase error on that coupling in the transistor filter is one lead.
+
+`make sweep` on 2026-12-23 gave the model 9.883 MHz at ss_hot, where the op-amps have 62 dB of gain, against 9.869 MHz on transistors in the CI run of dd3fe08. The model meets the row there and misses it at the other three corners.
 
 ## Cause
 
-Not found yet. The model holds the coupled network's charge equations, each op-amp's gain, unity-gain frequency, second pole, slew and static transfer, and the twins. It leaves out the switches' resistance, the 15 fF summing-node and 30 fF output wire estimates, the bottom-plate parasitics and the slow settling tail that ladder_settling finds in the coupled network (6.5 % at ss_hot, against the model's near-complete settling). Any of these that lowers the transistors' corner is missing from the model.
+Not found. A uniform shift of the response down in frequency is what integrating capacitors 2 % larger than their branches would give, and more DC gain with more ripple is what weaker terminations (t1 and t5) would give. The model takes every capacitor from the synthesis file, which ngspice's own cap_cmim matches within 1e-5, so the shift comes from something that the model leaves out. It leaves out the switches' resistance, the wire and plate parasitics, the charge that the cmfb's swapping capacitors draw from the outputs, and the slow settling tail that ladder_settling shows (6.5 % at ss_hot).
 
-## Fix
+## Attempts
 
-None yet. The next step is to run the model with the settling error that ladder_settling measures, by a step of the coupled network in the model against the same step on transistors, and to add the switch resistance to the model's charge transfer if the tail comes from it. model_f3db stays in the pending list until then.
+| Attempt | Model at tt | Run |
+|---|---|---|
+| 1. Op-amps as measured in their networks | 9.992 MHz, DC sum 0.2993 | the model_match run above |
+| Probe: every op-amp's gain set to 1000, 500 and 300 | 9.964, 9.921 and 9.864 MHz, DC sum 0.2981, 0.2962 and 0.2938 | the model on copies of that run's parameter file |
+
+The probe shows that lower gain can move the corner as far as the transistors' but takes the DC gain the other way, so the op-amps' gain alone is not the cause. model_f3db stays in the pending list.
+
+## Next
+
+Print the summing nodes' common mode and each op-amp's output swing from a whole-filter run, and step each termination on transistors and in the model, to find which coefficient moves.
