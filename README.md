@@ -67,21 +67,21 @@ The project adds its own rows beside the specification's.
 | switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
 
-The model, the image and the sequencer's rows are new since that CI run. The figures below come from `signoff sim signoff/sawladder.toml BENCH --corner tt` of each bench on 2026-12-23, the image with its 30 mismatch samples.
+The model, the image and the sequencer's rows are new since then. `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23 ran both configurations with them, and every figure in this section comes from that run. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every row that both CI runs judged gave the same figure in both, and its three planted faults were each caught.
 
-| Row | Limit | Source | Figure | State |
-|---|---|---|---|---|
-| image at 40 MHz - fin, 0.6 Vpp at fc/3, 3 sigma | -50 dBc or better | model, twins and skew from transistors | -74.2 dBc (0.000195) | met |
-| image_worst, worst of 30 samples (stretch) | -50 dBc or better | model, twins and skew from transistors | -75.7 dBc (sample 19) | met, gates nothing |
-| model_f3db, model against transistors | within 1 % | model and filter, I3 extracted | +1.8 % at tt | missed |
-| model_thd, model's THD against the transistors' at tt | within 3 dB | model and filter, I3 extracted | -91.2 against -58.5 dBc | missed |
-| ctrl_failures, self-checking bench | 0 | RTL | 0 | met |
-| ctrl_reset, outputs unknown after reset | 0 | RTL | 0 | met |
-| ctrl_setup, worst setup slack, slow and fast with 5 % derate | 0 ns or more | routed kit cells | 3.975 | met |
-| ctrl_hold, worst hold slack | 0 ns or more | routed kit cells | 0.122 | met |
-| ctrl_route, routing violations | 0 | routed kit cells | 0 | met |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| image at 40 MHz - fin, 0.6 Vpp at fc/3, 3 sigma of 30 samples | 0.003162 or less (-50 dBc) | model, twins and skew from transistors | 0.000195 (-74.2 dBc) |  |  |  | met |
+| image_worst, worst of the 30 samples (stretch) | 0.003162 or less | model, twins and skew from transistors | 0.000163 (-75.7 dBc, sample 19) |  |  |  | met, gates nothing |
+| model_f3db, model against transistors, % | within 1 % | model and filter, I3 extracted | +1.78 | +0.14 | +1.97 | +1.75 | missed at tt, ss_cold and ff_cold |
+| model_thd, model's THD against the transistors' at tt, dB | within 3 dB | model and filter, I3 extracted | -32.74 |  |  |  | missed |
+| ctrl_failures, self-checking bench | 0 | RTL |  0 |  |  |  | met |
+| ctrl_reset, outputs unknown after reset | 0 | RTL | 0 |  |  |  | met |
+| ctrl_setup, worst setup slack, slow and fast with 5 % derate | 0 ns or more | routed kit cells | 3.975 |  |  |  | met |
+| ctrl_hold, worst hold slack | 0 ns or more | routed kit cells | 0.122 |  |  |  | met |
+| ctrl_route, routing violations | 0 | routed kit cells | 0 |  |  |  | met |
 
-The model_f3db figure compares the model's 9.992 MHz at tt with the transistors' 9.818 MHz from the CI run, and the model_thd figure the model's -91.2 dBc with filter_thd's -58.5 dBc from the same run. The notes on the model's corner and on its distortion say what the model leaves out.
+The model reads 9.992 MHz at tt against the transistors' 9.818 MHz in the same command, and -91.2 dBc of THD against their -58.5 dBc. The notes on the model's corner and on its distortion say what the model leaves out. filter_thd's records also hold a linear image of -53 dBc with no mismatch, which the model does not hold. The note on the image with no mismatch gives its figures, and `signoff/pending` lists it.
 
 ### Mismatch
 
@@ -124,22 +124,26 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit dd3fe08 on 2026-12-23, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew and twin_ratio add up their 30 mismatch samples, and a blank is a corner the bench does not run at.
+The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at.
 
-The whole `.ci/run` took 80.6 minutes on 8 cores, inside the two hours that CI allows and well over the 30 minutes that it aims at. filter_thd is the longest single run. The note on CI's run time gives the four fixes that brought the run down from about 2 hours 40 minutes, and `signoff/pending` lists the rest under run_time.
+The whole `.ci/run` took 73.8 minutes on 8 cores, of which the specification's rows took 60.3 minutes and the three planted faults 12.2. That is inside the two hours that CI allows and well over the 30 minutes that it aims at. The same benches ran about half as long as in the CI run of dd3fe08, which took 80.6 minutes with fewer benches, so the machine's speed varies between runs. filter_thd is the longest single run. The note on CI's run time gives the fixes so far, and `signoff/pending` lists the rest under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| filter_thd | 69.1 | 69.0 | 75.8 | 72.8 |
-| filter_impulse | 42.4 | 42.2 | 46.2 | 44.6 |
-| ladder_settling |  | 7.1 |  |  |
-| opamp_loop | 8.8 | 0.4 | 1.5 | 0.3 |
-| clock_skew | 20.1 |  |  |  |
-| opamp_rails | 1.3 | 1.2 | 1.4 | 1.6 |
-| clkgen_edges | 0.8 | 0.7 | 0.7 | 0.6 |
-| bias_startup | 0.5 | 0.6 | 0.5 | 0.6 |
-| twin_ratio | 0.2 |  |  |  |
-| filter_noise | 0.1 | 0.1 | 0.1 | 0.1 |
+| filter_thd | 35.2 | 33.3 | 37.4 | 34.4 |
+| model_match | 22.1 | 22.3 | 24.1 | 21.5 |
+| filter_impulse | 19.9 | 19.7 | 23.3 | 21.4 |
+| image | 22.4 |  |  |  |
+| clock_skew | 9.6 |  |  |  |
+| opamp_loop | 4.6 | 0.2 | 0.7 | 0.1 |
+| ladder_settling |  | 2.8 |  |  |
+| ctrl_flow | 1.3 |  |  |  |
+| opamp_rails | 0.7 | 0.7 | 0.6 | 0.7 |
+| clkgen_edges | 0.4 | 0.4 | 0.4 | 0.4 |
+| bias_startup | 0.2 | 0.2 | 0.2 | 0.2 |
+| twin_ratio | 0.1 |  |  |  |
+| filter_noise | under 0.1 | 0.1 | 0.1 | under 0.1 |
+| ctrl_bench | under 0.1 |  |  |  |
 | switch_time |  | under 0.1 | under 0.1 |  |
 
 ## Files

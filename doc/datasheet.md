@@ -77,12 +77,7 @@ Each figure names the run that made it.
 
 | Run | What it is |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit dd3fe08 on 2026-12-23, which ran `signoff run` on both configurations. A row that moved by 0.01 or less in its unit from the earlier `signoff run` of the same day keeps that run's figure. |
-| ctrl_bench sim | `signoff sim signoff/sawladder.toml ctrl_bench --corner tt` on 2026-12-23 |
-| ctrl_flow sim | `signoff sim signoff/sawladder.toml ctrl_flow --corner tt` on 2026-12-23 |
-| image sim | `signoff sim signoff/sawladder.toml image --corner tt` on 2026-12-23, 30 mismatch samples |
-| model_match sim | `signoff sim signoff/sawladder.toml model_match --corner tt` on 2026-12-23, the model and the whole filter on transistors in one command |
-| sweep | `make sweep` on 2026-12-23, the model alone at every corner, set against the CI run's transistor figures |
+| CI | `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23, which ran `signoff run` on both configurations. Every row that the earlier CI run of dd3fe08 also judged gave the same figure in both. |
 
 The Source column says what was simulated. "Schematic, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "Schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -130,15 +125,15 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 | output_cm_mismatch, furthest integrator | -30 to 30 mV from vcm | schematic | 51.1 mV (sample 24) | CI | unmet |
 | clock_skew, p1 against p2 sampling edge, sigma | 10 ps or less | schematic | 5.92 ps, mean -35.0 ps | CI | met |
 | twin_in_p to twin_e45_n, 22 twin pairs, sigma of each | 0.11 % or less | schematic | 0.097 % at worst (twin_in_n) | CI | met by every pair |
-| image, at 40 MHz minus fin, mean plus 3 sigma as amplitude ratio | 0.003162 or less (-50 dBc) | model, twins and skew from schematic benches | 0.000195 (-74.2 dBc) | image sim | met |
-| image_worst, worst of the 30 samples (stretch) | 0.003162 or less | model, twins and skew from schematic benches | 0.000163 (-75.7 dBc, sample 19) | image sim | met, gates nothing |
+| image, at 40 MHz minus fin, mean plus 3 sigma as amplitude ratio | 0.003162 or less (-50 dBc) | model, twins and skew from schematic benches | 0.000195 (-74.2 dBc) | CI | met |
+| image_worst, worst of the 30 samples (stretch) | 0.003162 or less | model, twins and skew from schematic benches | 0.000163 (-75.7 dBc, sample 19) | CI | met, gates nothing |
 
 ### Model against transistors
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| model_f3db, model's -3 dB frequency against the transistors' | -1 to 1 % | model against schematic, I3 extracted | +1.78 | +0.14 | +1.97 | +1.75 | model_match sim at tt, sweep against CI at the others | unmet at tt, ss_cold and ff_cold |
-| model_thd, model's distortion against the transistors' | -3 to 3 dB | model against schematic, I3 extracted | -32.7 (-91.2 against -58.5 dBc) |  |  |  | model_match sim | unmet |
+| model_f3db, model's -3 dB frequency against the transistors' | -1 to 1 % | model against schematic, I3 extracted | +1.78 | +0.14 | +1.97 | +1.75 | CI | unmet at tt, ss_cold and ff_cold |
+| model_thd, model's distortion against the transistors' | -3 to 3 dB | model against schematic, I3 extracted | -32.7 (-91.2 against -58.5 dBc) |  |  |  | CI | unmet |
 
 ### Sequencer
 
@@ -146,11 +141,11 @@ The sequencer's rows do not depend on a corner. The flow times its own slow and 
 
 | Row | Limit | Source | Figure | Run | State |
 |---|---|---|---|---|---|
-| ctrl_failures, self-checking bench failures | 0 | RTL in Icarus | 0 | ctrl_bench sim | met |
-| ctrl_reset, outputs unknown after reset from unknown flops | 0 | RTL in Icarus | 0 | ctrl_bench sim | met |
-| ctrl_setup, worst setup slack | 0 ns or more | routed layout, kit's OpenROAD flow | 3.97457 ns | ctrl_flow sim | met |
-| ctrl_hold, worst hold slack | 0 ns or more | routed layout, kit's OpenROAD flow | 0.122193 ns | ctrl_flow sim | met |
-| ctrl_route, routing violations | 0 | routed layout, kit's OpenROAD flow | 0 | ctrl_flow sim | met |
+| ctrl_failures, self-checking bench failures | 0 | RTL in Icarus | 0 | CI | met |
+| ctrl_reset, outputs unknown after reset from unknown flops | 0 | RTL in Icarus | 0 | CI | met |
+| ctrl_setup, worst setup slack | 0 ns or more | routed layout, kit's OpenROAD flow | 3.97457 ns | CI | met |
+| ctrl_hold, worst hold slack | 0 ns or more | routed layout, kit's OpenROAD flow | 0.122193 ns | CI | met |
+| ctrl_route, routing violations | 0 | routed layout, kit's OpenROAD flow | 0 | CI | met |
 
 ### Drawn core
 
@@ -171,20 +166,20 @@ Eight rows miss their limits. The pending list that CI prints keeps the seven bi
 - coupled_settling is 6.51 % at ss_hot against 0.1 %. The loops cross at 68 MHz, not at the 190 MHz that the settling budget needs.
 - output_cm_mismatch is 51.1 mV in its worst sample against 30 mV, and swing_cm is 30.8 mV at ss_hot. The op-amp's replicas do not hold the drivers' drain voltages, and that fix is not yet made.
 - swing_thd is -45.88 dBc at ss_cold against -50 dBc. The distortion is not yet traced to a block.
-- model_f3db is +1.78 % at tt against 1 %. The model's response lies about 2 % above the transistors' in frequency, with less DC gain and less ripple, and the cause is not found.
+- model_f3db is +1.78 % at tt, +1.97 % at ss_cold and +1.75 % at ff_cold against 1 %. The model's response lies about 2 % above the transistors' in frequency, with less DC gain and less ripple, and the cause is not found.
 - model_thd is 32.7 dB apart at tt against 3 dB. The op-amps' static transfer and slew do not make the filter's distortion, and the mechanism that does is not in the model yet.
 - atten_1p3fc, a stretch row, is 33.11 dB at ss_hot and 32.82 dB at ss_cold against 36 dB. It gates nothing.
 
-Beyond the four corners, the whole filter was not run at its crossings, and ladder_settling misses coupled_settling at every corner crossing.
+The image row is met on the model, but filter_thd's records on transistors hold a linear image of -53 dBc with no mismatch, which the model does not hold, so the image's margin rests on a model that misses it. Beyond the four corners, the whole filter was not run at its crossings, and ladder_settling misses coupled_settling at every corner crossing.
 
 ## Plots
 
-The plots were drawn by `tclsh doc/plots.tcl build/signoff/sawladder.sim.model_match/spec` from the model_match run at tt of 2026-12-23 (`signoff sim signoff/sawladder.toml model_match --corner tt`). That run simulates the whole filter on transistors (schematic, I3 extracted) with the model beside it, at tt alone, so the response shows no other corner. Drawn from a whole `signoff run`, the response shows every corner.
+`make plots` drew both plots with `tclsh doc/plots.tcl build/signoff/sawladder/spec` from the CI run. The response at each corner comes from filter_impulse on transistors (schematic, I3 extracted), and the model's beside it from model_match at the same corner.
 
 The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain.
 
 ![Magnitude response against DC](response.png)
 
-The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The third harmonic at 10 MHz reads -58.5 dBc. The bin at 36.67 MHz reads -53.0 dBc, and at fc/3 it holds the double-sampling image together with the 11th and 13th harmonics, which fold onto it, so this record cannot tell them apart.
+The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The third harmonic at 10 MHz reads -58.5 dBc. The bin at 36.67 MHz reads -53.0 dBc. At fc/3 the 11th and 13th harmonics fold onto it too, but filter_thd's small tone, a tenth of full scale, reads -53.7 dBc there, so the line is a linear image. It comes with no mismatch, and the model does not hold it. The note on the image with no mismatch gives its figures.
 
 ![Output spectrum of the full-scale tone at tt](spectrum.png)
