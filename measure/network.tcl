@@ -1,5 +1,7 @@
 # Op-amp figures in its network
 
+package require math::linearalgebra
+
 namespace eval network {
     variable pi [expr {acos(-1.0)}]
 
@@ -154,36 +156,11 @@ proc network::read_table {path columns} {
     return $rows
 }
 
-# Solve a small linear system by Gaussian elimination with pivoting
+# Solve a small linear system
+# tcllib's solver pivots by rows and stops on a singular system.
 proc network::solve {matrix vector} {
-    set n [llength $vector]
-    for {set i 0} {$i < $n} {incr i} {
-        lappend matrix_rows [concat [lindex $matrix $i] [lindex $vector $i]]
-    }
-    for {set column 0} {$column < $n} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix_rows $row $column]) > abs([lindex $matrix_rows $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix_rows $pivot $column]) < 1e-300} {
-            error "the fit is singular"
-        }
-        set swap [lindex $matrix_rows $pivot]
-        lset matrix_rows $pivot [lindex $matrix_rows $column]
-        lset matrix_rows $column $swap
-        for {set row 0} {$row < $n} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $matrix_rows $row $column] / [lindex $matrix_rows $column $column]}]
-            for {set j $column} {$j <= $n} {incr j} {
-                lset matrix_rows $row $j [expr {[lindex $matrix_rows $row $j] - $factor * [lindex $matrix_rows $column $j]}]
-            }
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend solution [expr {[lindex $matrix_rows $i $n] / [lindex $matrix_rows $i $i]}]
+    if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
+        error "the fit is singular"
     }
     return $solution
 }
