@@ -26,19 +26,48 @@ proc characterise::environment {bench} {
         folder $env(SIGNOFF_DIR) corner $env(SIGNOFF_CORNER)
 }
 
-# Run one deck in the run's folder
-# ngspice's output goes to NAME.log. A deck that stops on an error, or prints a line that
-# starts with "Error", fails the bench.
-proc characterise::run_deck {folder name} {
-    set deck [file join $folder $name.sp]
-    set status [catch {exec sh -c "cd [list $folder] && ngspice -b [list $deck]" 2>@1} output]
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $output
-    close $channel
-    if {$status || [regexp -line {^\s*Error} $output]} {
-        error "ngspice failed on $name, see $name.log"
+# Start a deck in the run's folder
+# Returns the channel of its ngspice, which writes NAME.log, so that a long run can go on
+# beside other work.
+proc characterise::start_deck {folder name} {
+    set command [list sh -c "cd [list $folder] && exec ngspice -b $name.sp > $name.log 2>&1"]
+    open |$command r
+}
+
+# Finish a started deck
+# A deck that stops on an error, or prints a line that starts with "Error", fails the bench.
+# Returns ngspice's output.
+proc characterise::finish_deck {channel folder name} {
+    if {[catch {close $channel} message]} {
+        error "ngspice failed on $name, see $name.log: $message"
     }
-    return $output
+    set log [open [file join $folder $name.log] r]
+    set text [read $log]
+    close $log
+    if {[regexp -line {^\s*Error} $text]} {
+        error "ngspice printed an error on $name, see $name.log"
+    }
+    return $text
+}
+
+# Run one deck in the run's folder
+proc characterise::run_deck {folder name} {
+    finish_deck [start_deck $folder $name] $folder $name
+}
+
+# Read the figures a script prints
+# Each "name = number" line is a figure, and a figure that is no number fails.
+proc characterise::figures {source output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$source printed $name = $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
 }
 
 # Circuit part of a plain deck
@@ -187,16 +216,7 @@ proc characterise::model {mode parameter_file folder} {
     if {[catch {exec tclsh [file join $root model run.tcl] $mode $parameter_file $folder 2>@1} output]} {
         error "the model failed: $output"
     }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            if {![string is double -strict $value]} {
-                error "the model printed $name = $value"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    figures "the model" $output
 }
 
 # Print the op-amp figures

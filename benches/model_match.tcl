@@ -36,39 +36,12 @@ proc whole_deck {setup name source {cut ""}} {
     close $channel
 }
 
-# Start a whole-filter run
-# Returns the channel of its ngspice, which writes NAME.log.
-proc start_run {setup name} {
-    set folder [dict get $setup folder]
-    set command [list sh -c "cd [list $folder] && exec ngspice -b $name.sp > $name.log 2>&1"]
-    open |$command r
-}
-
-# Finish a whole-filter run
-proc finish_run {channel name folder} {
-    if {[catch {close $channel} message]} {
-        error "ngspice failed on $name, see $name.log: $message"
-    }
-    set log [open [file join $folder $name.log] r]
-    set text [read $log]
-    close $log
-    if {[regexp -line {^\s*Error} $text]} {
-        error "ngspice printed an error on $name, see $name.log"
-    }
-}
-
 # Read figures that a measurement script prints
 proc measured {script arguments folder} {
     global env
     set env(SIGNOFF_DIR) $folder
     set output [exec tclsh [file join $characterise::root measure $script] {*}$arguments 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    characterise::figures $script $output
 }
 
 if {[catch {
@@ -79,11 +52,11 @@ if {[catch {
     # Start the transistor runs
     puts "model_match: whole filter on transistors at [dict get $setup corner]"
     whole_deck $setup impulse filter_impulse.sp
-    set impulse_run [start_run $setup impulse]
+    set impulse_run [characterise::start_deck $folder impulse]
     if {$typical} {
         # Run the full-scale tone alone, without filter_thd's small tone
         whole_deck $setup tone filter_thd.sp "* Small tone, a tenth of full scale"
-        set tone_run [start_run $setup tone]
+        set tone_run [characterise::start_deck $folder tone]
     }
 
     # Characterise and run the model meanwhile
@@ -98,7 +71,7 @@ if {[catch {
     }
 
     # Measure the transistors
-    finish_run $impulse_run impulse $folder
+    characterise::finish_deck $impulse_run $folder impulse
     puts "model_match: impulse run done"
     set transistor [measured impulse.tcl {impulse.txt 1000.0e-9 12.5e-9 192 4} $folder]
     set transistor_f3db [expr {[dict get $transistor f3db_mhz]*1e6}]
@@ -106,7 +79,7 @@ if {[catch {
     puts [format "transistor_f3db_mhz = %.4f" [expr {$transistor_f3db/1e6}]]
     puts [format "f3db_error_pct = %.4f" [expr {100.0*($model_f3db/$transistor_f3db - 1.0)}]]
     if {$typical} {
-        finish_run $tone_run tone $folder
+        characterise::finish_deck $tone_run $folder tone
         puts "model_match: tone run done"
         set transistor_tone [measured distortion.tcl {tone.txt 2600.0e-9 12.5e-9 96 4} $folder]
         set model_thd [dict get $model_tone thd_dbc]
