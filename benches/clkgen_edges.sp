@@ -8,7 +8,7 @@ Vclk clksource 0 PULSE(0 {vdd} 1n 0.2n 0.2n {duty*period-0.2n} {period})
 Rclk clksource clk 50
 
 * generator
-Xclkgen clk p1 p1d p2 p2d vdd vss clkgen
+Xclkgen clk p1 p1d p2 p2d s1 s2 vdd vss clkgen
 
 * switch gates
 * Each early phase drives 40 nsw in the ladder and 16 switches in each of the five cmfb, and

@@ -16,7 +16,7 @@ Rclk clksource clk 50
 * p1d and p2d each drive 64 nsw of bottom plate switches, 2.37 pF. Each phase adds 2 mm of
 * Metal2 at 0.073 fF/um, 0.15 pF.
 .param early=2.05p delayed=2.52p
-Xclkgen clk p1 p1d p2 p2d vdd vss clkgen
+Xclkgen clk p1 p1d p2 p2d s1 s2 vdd vss clkgen
 XCload1 p1 vss cap_cmim w={mimside(early)} l={mimside(early)}
 XCload2 p1d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
 XCload3 p2 vss cap_cmim w={mimside(early)} l={mimside(early)}

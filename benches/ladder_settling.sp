@@ -52,7 +52,7 @@ rinp sourcep vinp 200
 rinn sourcen vinn 200
 
 * Blocks
-xclock clk p1 p1d p2 p2d vdd 0 clkgen
+xclock clk p1 p1d p2 p2d s1 s2 vdd 0 clkgen
 xbias enable ib1 ib2 ib3 ib4 ib5 vdd 0 bias
 xladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd 0 ladder
 

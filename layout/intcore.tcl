@@ -18,14 +18,16 @@ set line_offset 3.0       ;# line centre from the column centre
 set bus_width 4.0         ;# edge buses
 
 # Array pattern
-# Rows 0 and 3 start with p, rows 1 and 2 with n, so the p and n sets share one
-# centroid. The two fractional plates sit in the middle column, and the p unit
-# they displace moves to the top of that column.
+# The 13 p and 13 n whole units share one centroid, row 1.538 and column 3. The
+# two fractional plates sit in one row, either side of the middle column, because
+# two plates placed symmetrically about the array's centre would leave an odd sum
+# of rows for 26 units to split. Weighted by capacitance, the p and n sets then
+# differ by 0.07 of a pitch along the row and not at all across it.
 set pattern {
-    {p n p p p n p}
-    {n p n P n p n}
-    {n p n N n p n}
+    {p n n p n n p}
+    {n p P p N p n}
     {p n p n p n p}
+    {n p n p n p n}
 }
 set rows [llength $pattern]
 set columns [llength [lindex $pattern 0]]

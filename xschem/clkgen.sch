@@ -10,32 +10,46 @@ C {opin.sym} -800 100 0 0 {name=p2 lab=p1}
 C {opin.sym} -800 200 0 0 {name=p3 lab=p1d}
 C {opin.sym} -800 300 0 0 {name=p4 lab=p2}
 C {opin.sym} -800 400 0 0 {name=p5 lab=p2d}
+C {opin.sym} -800 450 0 0 {name=p8 lab=s1}
+C {opin.sym} -800 475 0 0 {name=p9 lab=s2}
 C {iopin.sym} -800 500 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -800 600 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=split}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {Input inverter: small, so clk sees about 3 fF} 60 -20 0 0 0.2 0.2 {}
+T {Input inverter: small, so clk sees about 3 fF. Both phases start from its edge, which makes the skew less sensitive to clk's slew} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=split}
 C {lab_pin.sym} 480 0 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {Input inverter pull-up, twice the NMOS} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 sig_type=std_logic lab=clkt}
 C {lab_pin.sym} 1020 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l11 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 980 0 0 0 {name=l11 sig_type=std_logic lab=split}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Restores clk polarity for the phase 1 gate} 1060 -20 0 0 0.2 0.2 {}
+T {Phase 1 side of the splitter. Its delay is matched by the pass gate on the phase 2 side} 1060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=clkt}
-C {lab_pin.sym} 1480 0 0 0 {name=l15 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1480 0 0 0 {name=l15 sig_type=std_logic lab=split}
 C {lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {Restores clk polarity, twice the NMOS} 1560 -20 0 0 0.2 0.2 {}
+T {Phase 1 side, twice the NMOS} 1560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MN5 w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l137 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 -370 0 0 {name=l138 sig_type=std_logic lab=split}
+C {lab_pin.sym} -20 -400 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -400 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {Phase 2 side of the splitter, a pass gate always on. 0.9 um gives the phase 1 inverter's delay within 1 ps at tt} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP5 w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -430 0 0 {name=l141 sig_type=std_logic lab=split}
+C {lab_pin.sym} 520 -370 0 0 {name=l142 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 480 -400 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -400 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {Pass gate PMOS, twice the NMOS as in the inverter it matches} 560 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l17 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 2020 30 0 0 {name=l18 sig_type=std_logic lab=mid1}
@@ -220,3 +234,51 @@ C {sg13g2_pr/cap_cpara.sym} 2500 2000 0 0 {name=C4 C=50f model=cparasitic spicep
 C {lab_pin.sym} 2500 1970 0 0 {name=l135 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2500 2030 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {Estimated driver-to-bus wiring} 2560 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNS1a w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=ls1 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 20 2430 0 0 {name=ls2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2400 0 0 {name=ls3 sig_type=std_logic lab=p1d}
+C {lab_pin.sym} 20 2400 0 0 {name=ls4 sig_type=std_logic lab=vss}
+T {ADC phase buffer input, about 8 fF on p1d} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2400 0 0 {name=MPS1a w=5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2370 0 0 {name=ls5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2430 0 0 {name=ls6 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 480 2400 0 0 {name=ls7 sig_type=std_logic lab=p1d}
+C {lab_pin.sym} 520 2400 0 0 {name=ls8 sig_type=std_logic lab=vdd}
+T {2.5 times the NMOS} 560 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=MNS1b w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=ls9 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1020 2430 0 0 {name=ls10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2400 0 0 {name=ls11 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 1020 2400 0 0 {name=ls12 sig_type=std_logic lab=vss}
+T {Drives four ADC switch gates, about 0.3 pF} 1060 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=MPS1b w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 0 {name=ls13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2430 0 0 {name=ls14 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1480 2400 0 0 {name=ls15 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 1520 2400 0 0 {name=ls16 sig_type=std_logic lab=vdd}
+T {2.5 times the NMOS for equal edges} 1560 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNS2a w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=ls17 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 20 2830 0 0 {name=ls18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2800 0 0 {name=ls19 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 20 2800 0 0 {name=ls20 sig_type=std_logic lab=vss}
+T {ADC phase buffer input, about 8 fF on p2d} 60 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2800 0 0 {name=MPS2a w=5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2770 0 0 {name=ls21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2830 0 0 {name=ls22 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 480 2800 0 0 {name=ls23 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 520 2800 0 0 {name=ls24 sig_type=std_logic lab=vdd}
+T {2.5 times the NMOS} 560 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2800 0 0 {name=MNS2b w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2770 0 0 {name=ls25 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1020 2830 0 0 {name=ls26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2800 0 0 {name=ls27 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 1020 2800 0 0 {name=ls28 sig_type=std_logic lab=vss}
+T {Drives four ADC switch gates, about 0.3 pF} 1060 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2800 0 0 {name=MPS2b w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2770 0 0 {name=ls29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2830 0 0 {name=ls30 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1480 2800 0 0 {name=ls31 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 1520 2800 0 0 {name=ls32 sig_type=std_logic lab=vdd}
+T {2.5 times the NMOS for equal edges} 1560 2780 0 0 0.2 0.2 {}
