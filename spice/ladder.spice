@@ -85,12 +85,47 @@ xcore sump sumn outp outn outp outn cm1 cm2 cm1 cm2 vcm p1 p2 ib vdd vss intcore
 xsurround sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst vss integrator_surround
 .ends integrator_drawn
 
+* vcm charge compensation
+* Each vcm-side switch drops its channel and overlap charge into vcm as it opens and takes it
+* back as it closes, and the non-overlap puts every closing 0.3 to 0.4 ns after the openings
+* of the other phase. One phase opens 20 top-side nsw (early phase) and 30 bottom-side nsw
+* (delayed phase) on vcm. A dummy of the same length with both ends on vcm, gated by the
+* inverse of the same phase, closes as they open and opens as they close, so it takes the
+* dropped charge at the same edge. Three quarters of the switches' width cut the dip on vcm
+* further than half did (the note on vcm's ripple). The dummies and their inverters add about
+* 7 pF of switched gate by their area, an estimated 0.4 mW of clock power at tt.
+.subckt vcm_compensation vcm p1 p1d p2 p2d vdd vss
+
+* Inverse phases
+* The early inverters are 0.375 of clkgen's last stage (96 um and 240 um) and drive 300 um of
+* dummy against its 800 um of nsw, so their edges keep pace with p1 and p2. The delayed ones
+* are 1.5 times wider for 450 um.
+xinverse1n inverse1 p1 vss vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
+xinverse1p inverse1 p1 vdd vdd sg13_lv_pmos w=90u l=0.13u ng=15 m=1
+xinverse2n inverse2 p2 vss vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
+xinverse2p inverse2 p2 vdd vdd sg13_lv_pmos w=90u l=0.13u ng=15 m=1
+xinverse1dn inverse1d p1d vss vss sg13_lv_nmos w=54u l=0.13u ng=9 m=1
+xinverse1dp inverse1d p1d vdd vdd sg13_lv_pmos w=135u l=0.13u ng=22 m=1
+xinverse2dn inverse2d p2d vss vss sg13_lv_nmos w=54u l=0.13u ng=9 m=1
+xinverse2dp inverse2d p2d vdd vdd sg13_lv_pmos w=135u l=0.13u ng=22 m=1
+
+* Dummies
+* Three quarters of 20 top-side nsw (400 um) and of 30 bottom-side nsw (600 um) a phase.
+xdummy1 vcm inverse1 vcm vss sg13_lv_nmos w=300u l=0.25u ng=120 m=1
+xdummy2 vcm inverse2 vcm vss sg13_lv_nmos w=300u l=0.25u ng=120 m=1
+xdummy1d vcm inverse1d vcm vss sg13_lv_nmos w=450u l=0.25u ng=180 m=1
+xdummy2d vcm inverse2d vcm vss sg13_lv_nmos w=450u l=0.25u ng=180 m=1
+.ends vcm_compensation
+
 * Ladder
 * Odd integrators hold the node voltages V1 V3 V5, even ones the scaled inductor states Y2 Y4.
 * Twin a of each switched branch transfers on phase 1, twin b on phase 2. A branch is direct when
 * its source's p side feeds the p summing node. Direct delay-free and unswitched branches invert,
 * direct delayed branches do not, and crossed ones do the opposite.
 .subckt ladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss
+
+* Compensate the vcm-side switches
+xcompensation vcm p1 p1d p2 p2d vdd vss vcm_compensation
 
 * Integrators
 xi1 sum1p sum1n out1p out1n top1ap top1an top1bp top1bn vcm p1 p2 rst ib1 vdd vss integrator
