@@ -1,7 +1,7 @@
 # Block characterisation for the model
-# model_match and image source this file. Each runs its decks through the sign-off header and
-# netlist at its own corner and sample, and writes the model's parameter file from what they
-# measure, so that no figure is typed in and no result passes between benches.
+# The benches that run the model source this file. Each runs its decks through the sign-off
+# header and netlist at its own corner and sample, and writes the model's parameter file from
+# what they measure, so that no figure is typed in and no result passes between benches.
 
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -129,7 +129,7 @@ proc characterise::edges {setup} {
             }
         }
     }
-    puts $channel "save v(p1) v(p2) v(vdd)"
+    puts $channel "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
     puts $channel "tran 2p 130n 0 2p"
     puts $channel "meas tran supply avg v(vdd) from=50n to=100n"
     puts $channel "let middle = 0.5*supply"
@@ -138,6 +138,7 @@ proc characterise::edges {setup} {
     puts $channel "meas tran p2_fall when v(p2)=\$&middle fall=1 td=\$&after"
     puts $channel "let skew = p2_fall - p1_fall - 12.5e-9"
     puts $channel "echo \"skew \$&skew\""
+    puts $channel [window_lines]
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
@@ -167,6 +168,7 @@ proc characterise::read_edges {output} {
     if {![dict exists $values skew]} {
         error "the edges deck printed no skew"
     }
+    set values [dict merge $values [read_windows $output "the edges deck"]]
     foreach branch $twin_branches {
         foreach twin {a b} {
             foreach side {p n} {
@@ -179,14 +181,183 @@ proc characterise::read_edges {output} {
     return $values
 }
 
+# Window measures
+# Control lines for a deck that holds clock_skew's clock generator, its p1d and p2d saved. A
+# phase's window runs from its delayed phase's rise to its early phase's fall at mid-supply,
+# as clkgen_edges measures it, in the fourth period.
+proc characterise::window_lines {} {
+    join {
+        "meas tran window1 trig v(p1d) val=$&middle rise=1 td=75n targ v(p1) val=$&middle fall=1 td=75n"
+        "meas tran window2 trig v(p2d) val=$&middle rise=1 td=75n targ v(p2) val=$&middle fall=1 td=90n"
+        "echo \"window1 $&window1\""
+        "echo \"window2 $&window2\""
+    } \n
+}
+
+# Read both windows
+# A window outside 5 to 12.5 ns is a failed measure, not a figure.
+proc characterise::read_windows {output source} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(window[12]) (\S+)$} [string trim $line] -> key value]} {
+            if {![string is double -strict $value] || $value < 5e-9 || $value > 12.5e-9} {
+                error "$source reads $key '$value'"
+            }
+            dict set values $key $value
+        }
+    }
+    foreach key {window1 window2} {
+        if {![dict exists $values $key]} {error "$source printed no $key"}
+    }
+    return $values
+}
+
+# ADC sampler of the whole-filter fixture
+# Returns the device line of its phase-1 sampler on the p side, so that the sampler deck
+# measures the capacitor that the fixture loads the output with.
+proc characterise::sampler_device {} {
+    variable root
+    set path [file join $root benches filter_fixture.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^xsampler1p\s+\S+\s+\S+\s+(cap_cmim\s.*)$} $text -> device]} {
+        error "$path has no xsampler1p cap_cmim line"
+    }
+    string trim $device
+}
+
+# Switches of each branch
+# Counts the nsw in each switch subcircuit of spice/ladder.spice that closes in the transfer
+# phase: a bottom switch's on gate ga, a top switch's on gate gsum. Returns, for every
+# switched branch, the bottom switch's count and the top switch's count.
+proc characterise::switch_counts {} {
+    variable root
+    variable twin_branches
+    set path [file join $root spice ladder.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Count the transfer-phase nsw of each subcircuit
+    set counts {}
+    set name {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                dict set counts $name 0
+            }
+            .ends {set name {}}
+            default {
+                set gate [expr {$name eq "top_switch" ? "gsum" : "ga"}]
+                if {$name ne {} && [llength $words] == 6 && [lindex $words 5] eq "nsw"
+                        && [lindex $words 3] eq $gate} {
+                    dict incr counts $name
+                }
+            }
+        }
+    }
+    if {![dict exists $counts top_switch] || [dict get $counts top_switch] < 1} {
+        error "$path has no top_switch with nsw on gsum"
+    }
+
+    # Find each branch's bottom switch
+    set result {}
+    foreach branch $twin_branches {
+        if {![regexp -line "^x${branch}apswitch(?:\\s+\\S+){6}\\s+(\\w+)\$" $text -> kind]
+                || ![dict exists $counts $kind] || [dict get $counts $kind] < 1} {
+            error "$path gives no bottom switch of nsw for $branch"
+        }
+        dict set result $branch [list [dict get $counts $kind] [dict get $counts top_switch]]
+    }
+    return $result
+}
+
+# Each phase's window, the switch and the ADC sampler
+# One deck runs clock_skew's clock generator for the windows, unless the caller gives them
+# from a deck of its own, one nsw at the reference for its on-resistance, and the fixture's
+# sampler for its capacitance. The switch's resistance is its AC current at 1 MHz with 1 V
+# across it, its gate at vdd, and the sampler's capacitance its AC current over 2 pi f.
+proc characterise::phases {setup {windows {}}} {
+    variable root
+    set folder [dict get $setup folder]
+    set channel [open [file join $folder phases.sp] w]
+    puts $channel "phase windows, switch and sampler"
+    puts $channel ".include [dict get $setup header]"
+    puts $channel ".include [dict get $setup netlist]"
+    if {$windows eq {}} {
+        puts $channel [circuit [file join $root benches clock_skew.sp]]
+    }
+    puts $channel "* one nsw at the reference, gate at vdd"
+    puts $channel "vswitchchannel switchsource 0 0.3"
+    puts $channel "vswitchac switchdrain switchsource dc 0 ac 1"
+    puts $channel "vswitchgate switchgate 0 {vdd}"
+    puts $channel "xswitch switchdrain switchsource switchgate 0 nsw"
+    puts $channel "* the fixture's ADC sampler"
+    puts $channel "vsamplerac samplertop 0 dc 0 ac 1"
+    puts $channel "xsampler samplertop 0 [sampler_device]"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "ac lin 1 1meg 1meg"
+    puts $channel "let r = 1/mag(i(vswitchac))"
+    puts $channel "let c = mag(i(vsamplerac))/(2*pi*1e6)"
+    puts $channel "echo \"switch \$&r\""
+    puts $channel "echo \"sampler \$&c\""
+    if {$windows eq {}} {
+        puts $channel "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
+        puts $channel "tran 2p 130n 0 2p"
+        puts $channel "meas tran supply avg v(vdd) from=50n to=100n"
+        puts $channel "let middle = 0.5*supply"
+        puts $channel [window_lines]
+    }
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+    puts "characterise: phase windows, switch and sampler"
+    set output [run_deck $folder phases]
+    set values [read_phases $output]
+    if {$windows eq {}} {
+        return [dict merge $values [read_windows $output "the phases deck"]]
+    }
+    dict merge $values [dict filter $windows key window1 window2]
+}
+
+# Read the phases deck's switch and sampler
+# A switch outside 1 ohm to 10 kohm or a sampler outside 10 fF to 100 pF is a failed measure.
+proc characterise::read_phases {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(switch|sampler) (\S+)$} [string trim $line] -> key value]} {
+            if {![string is double -strict $value]} {error "the phases deck reads $key '$value'"}
+            dict set values $key $value
+        }
+    }
+    if {![dict exists $values switch]} {error "the phases deck printed no switch"}
+    if {![dict exists $values sampler]} {error "the phases deck printed no sampler"}
+    set switch [dict get $values switch]
+    set sampler [dict get $values sampler]
+    if {$switch < 1.0 || $switch > 1e4} {error "the phases deck reads switch '$switch'"}
+    if {$sampler < 1e-14 || $sampler > 1e-10} {error "the phases deck reads sampler '$sampler'"}
+    return $values
+}
+
 # Model parameters
 # The differential path sees the mean of a twin's two sides. Without an edges run the twins
-# take the synthesis value, as the integrating, bridging and pad capacitors always do.
-proc characterise::parameter_set {opamps edges nonlinear} {
+# take the synthesis value, as the integrating, bridging and pad capacitors always do. Each
+# phase's window, the switch and the sampler come from phases. A branch's series resistance
+# is its bottom switch's nsw in parallel plus its integrator's top switch's nsw in parallel,
+# which every branch of that integrator shares. I5's output keeps its loop bench load less
+# the sampler, which that load includes.
+proc characterise::parameter_set {opamps edges nonlinear phases} {
     variable root
     variable twin_branches
     set nominal [parameters::nominal [file join $root spice ladder_caps.spice]]
     set caps [dict get $nominal cap]
+    foreach key {window1 window2 switch sampler} {
+        if {![dict exists $phases $key]} {error "the phases give no $key"}
+    }
     set skew 0.0
     if {$edges ne {}} {
         set skew [format %.6g [dict get $edges skew]]
@@ -198,8 +369,21 @@ proc characterise::parameter_set {opamps edges nonlinear} {
             }
         }
     }
-    set values [dict create period 25e-9 window 11e-9 skew $skew nonlinear $nonlinear \
-        substeps $characterise::substeps cap $caps]
+    set sampler [dict get $phases sampler]
+    set output [expr {[dict get $nominal load 5 cload] - $sampler}]
+    if {$output <= 0} {
+        error "I5's loop load [dict get $nominal load 5 cload] does not hold the sampler $sampler"
+    }
+    set values [dict create period 25e-9 \
+        window1 [format %.6g [dict get $phases window1]] \
+        window2 [format %.6g [dict get $phases window2]] \
+        skew $skew nonlinear $nonlinear substeps $characterise::substeps \
+        sampler [format %.6g $sampler] output [format %.6g $output] cap $caps]
+    set switch [dict get $phases switch]
+    dict for {branch counts} [switch_counts] {
+        lassign $counts bottom top
+        dict set values switch $branch [format %.6g [expr {$switch/$bottom + $switch/$top}]]
+    }
     dict for {k figures} $opamps {
         foreach field {gain ugf pole2 slew cubic} {
             dict set values opamp $k $field [format %.6g [dict get $figures $field]]
@@ -217,6 +401,14 @@ proc characterise::model {mode parameter_file folder} {
         error "the model failed: $output"
     }
     figures "the model" $output
+}
+
+# Print the phase figures
+proc characterise::report_phases {phases} {
+    puts [format "window1_ns = %.4f" [expr {1e9*[dict get $phases window1]}]]
+    puts [format "window2_ns = %.4f" [expr {1e9*[dict get $phases window2]}]]
+    puts [format "switch_ohm = %.2f" [dict get $phases switch]]
+    puts [format "sampler_pf = %.4f" [expr {1e12*[dict get $phases sampler]}]]
 }
 
 # Print the op-amp figures

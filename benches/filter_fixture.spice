@@ -18,18 +18,24 @@ vreset rst_n 0 pwl(0 0 20n 0 20.2n {vdd})
 venable en 0 pwl(0 0 30n 0 30.2n {vdd})
 
 * Filter
-xfilter vinp vinn voutp voutn vcm clk en rst_n ready vdd vss sawladder
+xfilter vinp vinn voutp voutn vcm clk en rst_n ready s1 s2 vdd vss sawladder
 
 * ADC sampling load
-* A 1 pF MIM per side tracks the output while clk is high and is cleared to the reference while it is low.
-vsample sample 0 pulse(0 {vdd} 0 0.2n 0.2n 12.3n 25n)
-vclear clear 0 pulse({vdd} 0 0 0.2n 0.2n 12.3n 25n)
-xloadp voutp loadp sample 0 nsw
-xloadn voutn loadn sample 0 nsw
-xclearp loadp reference clear 0 nsw
-xclearn loadn reference clear 0 nsw
-xsamplep loadp 0 cap_cmim w=25.8u l=25.8u
-xsamplen loadn 0 cap_cmim w=25.8u l=25.8u
+* Each side has one 1 pF MIM sampler for each phase. A sampler connects while its own phase's
+* s is high and is cleared to the reference while the other phase's s is high, so both phases
+* see the same load and every kick lands at the start of a transfer.
+xconnect1p voutp sample1p s1 0 nsw
+xconnect1n voutn sample1n s1 0 nsw
+xclear1p sample1p reference s2 0 nsw
+xclear1n sample1n reference s2 0 nsw
+xsampler1p sample1p 0 cap_cmim w=25.8u l=25.8u
+xsampler1n sample1n 0 cap_cmim w=25.8u l=25.8u
+xconnect2p voutp sample2p s2 0 nsw
+xconnect2n voutn sample2n s2 0 nsw
+xclear2p sample2p reference s1 0 nsw
+xclear2n sample2n reference s1 0 nsw
+xsampler2p sample2p 0 cap_cmim w=25.8u l=25.8u
+xsampler2n sample2n 0 cap_cmim w=25.8u l=25.8u
 
 * Start from a cold power-up
 * A frozen switched-capacitor network has no DC solution, so the run starts every node at

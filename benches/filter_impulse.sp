@@ -16,18 +16,23 @@ vinn sourcen 0 pwl(0 0.3 993.75n 0.3 993.95n 0.15 1006.25n 0.15 1006.45n 0.3)
 rinp sourcep vinp 200
 rinn sourcen vinn 200
 
-.save v(voutp) v(voutn) v(ready) v(vcm)
+.save v(voutp) v(voutn) v(ready) v(vcm) v(reference)
 
 .control
 tran 25p 3.4u 0 100p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
-let common = (v(voutp) + v(voutn)) / 2
+let common = (v(voutp) + v(voutn)) / 2 - v(reference)
 meas tran output_cm avg common from=1u to=3.39u
 meas tran output_cm_min min common from=1u to=3.39u
 meas tran output_cm_max max common from=1u to=3.39u
-meas tran vcm_ripple pp v(vcm) from=1u to=3.39u
+meas tran vcm_level avg v(vcm) from=1u to=3.39u
+meas tran reference_level avg v(reference) from=1u to=3.39u
+meas tran vcm_pp pp v(vcm) from=1u to=3.39u
 let ready_us = ready_time * 1e6
-print ready_us output_cm output_cm_min output_cm_max vcm_ripple
+let output_cm_offset_mv = output_cm * 1e3
+let vcm_shift_mv = (vcm_level - reference_level) * 1e3
+let vcm_ripple_mv = vcm_pp * 1e3
+print ready_us output_cm_offset_mv output_cm_min output_cm_max vcm_shift_mv vcm_ripple_mv
 wrdata impulse.txt v(voutp)-v(voutn)
 .endc
 .end

@@ -18,7 +18,7 @@ vinn sourcen 0 sin(0.3 {-tone} 3.3333333333meg)
 rinp sourcep vinp 200
 rinn sourcen vinn 200
 
-.save v(voutp) v(voutn) v(vcm) v(ready) v(vdd) i(vdd)
+.save v(voutp) v(voutn) v(reference) v(ready) v(vdd) i(vdd)
 
 .control
 * Full-scale tone
@@ -28,7 +28,7 @@ tran 25p 3.8u 0 200p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
 let common = (v(voutp) + v(voutn)) / 2
 meas tran output_cm avg common from=2.6u to=3.79u
-meas tran reference_cm avg v(vcm) from=2.6u to=3.79u
+meas tran reference_cm avg v(reference) from=2.6u to=3.79u
 meas tran supply avg i(vdd) from=2.6u to=3.79u
 meas tran supply_voltage avg v(vdd) from=2.6u to=3.79u
 let ready_us = ready_time * 1e6

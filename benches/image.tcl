@@ -1,6 +1,7 @@
 # Double-sampling image
-# Each sample measures every twin pair and the sampling-edge skew in one deck with its mismatch
-# draw, characterises the five op-amps in their networks, and runs the model with a 0.6 Vpp
+# Each sample measures every twin pair, the sampling-edge skew and each phase's window in one
+# deck with its mismatch draw, the switch and the ADC sampler in another, characterises the
+# five op-amps in their networks, and runs the model with a 0.6 Vpp
 # differential tone at fc/3. The model's static transfer and slew are off, since at fc/3 the
 # eleventh harmonic falls on the image's frequency.
 
@@ -10,9 +11,11 @@ if {[catch {
     set setup [characterise::environment image]
     set folder [dict get $setup folder]
     set edges [characterise::edges $setup]
+    set phases [characterise::phases $setup $edges]
     set opamps [characterise::opamps $setup]
     set parameter_file [file join $folder parameters.txt]
-    parameters::write $parameter_file [characterise::parameter_set $opamps $edges 0] benches/image.tcl
+    parameters::write $parameter_file [characterise::parameter_set $opamps $edges 0 $phases] \
+        benches/image.tcl
     set model [characterise::model tone $parameter_file [file join $folder model]]
     set ratio [dict get $model image_ratio]
     if {$ratio < 0} {
@@ -29,6 +32,7 @@ if {[catch {
     }
     puts [format "twin_worst_pct = %.4f" $worst]
     puts [format "skew_ps = %.3f" [expr {1e12*[dict get $edges skew]}]]
+    characterise::report_phases $phases
     puts [format "image_dbc = %.2f" [expr {20.0*log10($ratio)}]]
     puts [format "image_ratio = %.6g" $ratio]
 } message]} {

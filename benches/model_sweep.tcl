@@ -1,7 +1,8 @@
 # Model corner sweep
-# The op-amps are characterised in their networks at the run's corner, then the model runs
-# the impulse and a long full-scale tone at fc/3 with its static transfer and slew on. The
-# record is 64 periods of the 96-sample tone, 6144 samples, which a transistor run can't carry.
+# The op-amps, the clock's windows, the switches and the ADC sampler are characterised at the
+# run's corner, then the model runs the impulse and a long full-scale tone at fc/3 with its
+# static transfer and slew on. The record is 64 periods of the 96-sample tone, 6144 samples,
+# which a transistor run can't carry.
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 source [file join $characterise::root model model.tcl]
@@ -14,8 +15,9 @@ if {[catch {
     set folder [dict get $setup folder]
     set opamps [characterise::opamps $setup]
     characterise::report $opamps
+    set phases [characterise::phases $setup]
     set parameter_file [file join $folder parameters.txt]
-    parameters::write $parameter_file [characterise::parameter_set $opamps {} 1] benches/model_sweep.tcl
+    parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] benches/model_sweep.tcl
     set workdir [file join $folder model]
     file mkdir $workdir
 

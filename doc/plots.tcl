@@ -108,23 +108,18 @@ proc plots::tone_record {path} {
 }
 
 # Corners of a run
-# Every corner folder of filter_impulse or model_match counts, the locked corners first.
+# Every corner folder of filter_impulse counts, the locked corners first.
 proc plots::corners {folder} {
     variable corner_order
     if {![file isdirectory $folder]} {
         error "run folder $folder is missing"
     }
     set found {}
-    foreach bench {filter_impulse model_match} {
-        foreach path [glob -nocomplain -types d -directory [file join $folder $bench] *] {
-            set corner [file tail $path]
-            if {$corner ni $found} {
-                lappend found $corner
-            }
-        }
+    foreach path [glob -nocomplain -types d -directory [file join $folder filter_impulse] *] {
+        lappend found [file tail $path]
     }
     if {![llength $found]} {
-        error "run folder $folder holds no filter_impulse or model_match corner"
+        error "run folder $folder holds no filter_impulse corner"
     }
     set ordered {}
     foreach corner $corner_order {
@@ -153,15 +148,11 @@ proc plots::run_file {folder benches corner name} {
 }
 
 # Find the model's response
-# A model_match corner must hold one, and a corner without model_match has none.
+# filter_impulse runs the model beside the transistors, so every corner must hold one.
 proc plots::model_file {folder corner} {
-    set corner_folder [file join $folder model_match $corner]
-    if {![file isdirectory $corner_folder]} {
-        return ""
-    }
-    set path [file join $corner_folder model response.txt]
+    set path [file join $folder filter_impulse $corner model response.txt]
     if {![file exists $path]} {
-        error "model_match at $corner holds no model/response.txt"
+        error "filter_impulse at $corner holds no model/response.txt"
     }
     return $path
 }
@@ -270,20 +261,17 @@ proc plots::write {folder output_folder} {
     # Measure every corner
     set curves {}
     foreach corner [corners $folder] {
-        set impulse [run_file $folder {filter_impulse model_match} $corner impulse.txt]
+        set impulse [run_file $folder {filter_impulse} $corner impulse.txt]
         puts "plots: $corner transistors from [file join {*}[lrange [file split $impulse] end-2 end]]"
         set transistor [magnitude_db [impulse_response $impulse]]
-        set model {}
         set model_path [model_file $folder $corner]
-        if {$model_path ne ""} {
-            puts "plots: $corner model from [file join {*}[lrange [file split $model_path] end-3 end]]"
-            set model [magnitude_db [model_response $model_path]]
-        }
+        puts "plots: $corner model from [file join {*}[lrange [file split $model_path] end-3 end]]"
+        set model [magnitude_db [model_response $model_path]]
         lappend curves [list $corner $transistor $model]
     }
 
     # Measure the tone at tt
-    set tone [run_file $folder {filter_thd model_match} tt tone.txt]
+    set tone [run_file $folder {filter_thd} tt tone.txt]
     puts "plots: tt tone from [file join {*}[lrange [file split $tone] end-2 end]]"
     set levels [spectrum_dbc [tone_record $tone] $tone_bin]
 

@@ -19,6 +19,7 @@ if {[catch {
     set wave [spectrum::read_wave $name]
     set record [spectrum::sample $wave $start $period $count]
     set thd [spectrum::thd_db $record $bin]
+    set image [spectrum::image_db $record $bin]
     set amplitude [spectrum::tone_amplitude $record $bin]
 } message]} {
     puts stderr "distortion: $message"
@@ -51,6 +52,7 @@ if {$small ne ""} {
 
 # Print the figures
 puts [format "thd_dbc = %.4f" $thd]
+puts [format "image_dbc = %.4f" $image]
 puts [format "tone_vpp = %.6g" [expr {2.0 * $amplitude}]]
 if {$small ne ""} {
     puts [format "small_vpp = %.6g" [expr {2.0 * $small_amplitude}]]

@@ -186,6 +186,53 @@ proc spectrum::stopband_floor_db {samples rate low high} {
     return [expr {-$highest}]
 }
 
+# Stopband notches
+# Return the `count` deepest local minima of the gain from low to high, found on a 10 kHz grid
+# and refined by golden-section search, as {frequency attenuation} pairs in frequency order.
+# Attenuation is in positive dB below the DC gain.
+proc spectrum::notches {samples rate low high {count 2}} {
+    set step 10e3
+    set frequencies {}
+    set gains {}
+    for {set frequency $low} {$frequency <= $high} {set frequency [expr {$frequency + $step}]} {
+        lappend frequencies $frequency
+        lappend gains [relative_db $samples $frequency $rate]
+    }
+
+    # Find the grid's local minima
+    set minima {}
+    for {set k 1} {$k < [llength $gains] - 1} {incr k} {
+        set gain [lindex $gains $k]
+        if {$gain < [lindex $gains [expr {$k - 1}]] && $gain <= [lindex $gains [expr {$k + 1}]]} {
+            lappend minima [list $k $gain]
+        }
+    }
+    if {[llength $minima] < $count} {
+        error "the band from $low to $high Hz holds [llength $minima] notches, not $count"
+    }
+
+    # Refine the deepest ones
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set found {}
+    foreach minimum [lrange [lsort -real -index 1 $minima] 0 [expr {$count - 1}]] {
+        set k [lindex $minimum 0]
+        set left [lindex $frequencies [expr {$k - 1}]]
+        set right [lindex $frequencies [expr {$k + 1}]]
+        for {set i 0} {$i < 40} {incr i} {
+            set inner_left [expr {$right - $golden * ($right - $left)}]
+            set inner_right [expr {$left + $golden * ($right - $left)}]
+            if {[relative_db $samples $inner_left $rate] < [relative_db $samples $inner_right $rate]} {
+                set right $inner_right
+            } else {
+                set left $inner_left
+            }
+        }
+        set frequency [expr {0.5 * ($left + $right)}]
+        lappend found [list $frequency [expr {-[relative_db $samples $frequency $rate]}]]
+    }
+    lsort -real -index 0 $found
+}
+
 # Harmonic distortion
 # The record must hold a whole number of cycles, so that the tone sits in bin `bin`.
 # Harmonics 2 to 9 are summed where they fall below the Nyquist bin.
@@ -221,6 +268,24 @@ proc spectrum::thd_db {samples bin} {
         return -400.0
     }
     return [expr {10.0 * log10($power / $fundamental ** 2)}]
+}
+
+# Double-sampling image
+# Return the line at half the rate less the tone, bin count/2 - bin, in dB against the tone.
+proc spectrum::image_db {samples bin} {
+    set count [llength $samples]
+    if {$count % 2 != 0 || $bin < 1 || 2 * $bin >= $count} {
+        error "tone bin $bin has no distinct image in a record of $count samples"
+    }
+    set fundamental [magnitude $samples $bin $count]
+    if {$fundamental <= 0.0} {
+        error "the record holds no tone at bin $bin"
+    }
+    set image [magnitude $samples [expr {$count / 2 - $bin}] $count]
+    if {$image <= 0.0} {
+        return -400.0
+    }
+    return [expr {20.0 * log10($image / $fundamental)}]
 }
 
 # Tone amplitude

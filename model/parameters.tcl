@@ -7,7 +7,10 @@ namespace eval parameters {
     variable title "# sawladder model parameters, written by "
 
     # Entries of the file
-    variable scalars {period window skew nonlinear substeps}
+    # window1 and window2 are each phase's settling time, sampler the ADC's sampling capacitor
+    # per side and output the rest of I5's output load. switch NAME gives a switched branch's
+    # series resistance per side in its transfer phase.
+    variable scalars {period window1 window2 skew nonlinear substeps sampler output}
     variable twins {in t1 e21 d12 d32 e23 e43 d34 d54 t5 e45}
     variable bridges {b13 b31 b35 b53}
     variable opamp_fields {gain ugf pole2 slew cubic}
@@ -104,13 +107,18 @@ proc parameters::kind {key} {
 }
 
 # Check a whole set
-# The window must fit the shorter half period that the skew leaves.
+# Each phase's window must fit the shorter half period that the skew leaves.
 proc parameters::check {values where} {
     variable scalars
+    variable twins
     variable opamp_fields
     foreach key $scalars {
         if {![dict exists $values $key]} {error "$where has no $key"}
         number [dict get $values $key] "$where $key" [kind $key]
+    }
+    foreach name $twins {
+        if {![dict exists $values switch $name]} {error "$where has no switch $name"}
+        number [dict get $values switch $name] "$where switch $name" positive
     }
     foreach name [cap_names] {
         if {![dict exists $values cap $name]} {error "$where has no cap $name"}
@@ -122,9 +130,12 @@ proc parameters::check {values where} {
             number [dict get $values opamp $k $field] "$where opamp $k $field" [kind $field]
         }
     }
-    dict with values {
+    foreach key {window1 window2} {
+        set window [dict get $values $key]
+        set period [dict get $values period]
+        set skew [dict get $values skew]
         if {$window > $period/2.0 - abs($skew)} {
-            error "$where: window $window does not fit half of period $period with skew $skew"
+            error "$where: $key $window does not fit half of period $period with skew $skew"
         }
     }
     return $values
@@ -134,11 +145,13 @@ proc parameters::check {values where} {
 proc parameters::write {path values {generator model/parameters.tcl}} {
     variable title
     variable scalars
+    variable twins
     variable opamp_fields
     check $values "parameters for $path"
     set lines [list "$title$generator"]
     foreach key $scalars {lappend lines "$key [dict get $values $key]"}
     foreach name [cap_names] {lappend lines "cap $name [dict get $values cap $name]"}
+    foreach name $twins {lappend lines "switch $name [dict get $values switch $name]"}
     for {set k 1} {$k <= 5} {incr k} {
         set line "opamp $k"
         foreach field $opamp_fields {append line " $field [dict get $values opamp $k $field]"}
@@ -155,6 +168,7 @@ proc parameters::write {path values {generator model/parameters.tcl}} {
 proc parameters::read {path} {
     variable title
     variable scalars
+    variable twins
     variable opamp_fields
     if {![file readable $path]} {error "parameter file $path is missing"}
     set channel [open $path r]
@@ -184,6 +198,12 @@ proc parameters::read {path} {
             if {$name ni [cap_names]} {error "$where names no capacitor of the model: $name"}
             if {[dict exists $values cap $name]} {error "$where repeats cap $name"}
             dict set values cap $name [number [lindex $words 2] "$where cap $name" positive]
+        } elseif {$key eq "switch"} {
+            if {[llength $words] != 3} {error "$where does not read \"switch NAME VALUE\": $line"}
+            set name [lindex $words 1]
+            if {$name ni $twins} {error "$where names no switched branch of the model: $name"}
+            if {[dict exists $values switch $name]} {error "$where repeats switch $name"}
+            dict set values switch $name [number [lindex $words 2] "$where switch $name" positive]
         } elseif {$key eq "opamp"} {
             set k [lindex $words 1]
             if {[llength $words] != 2 + 2*[llength $opamp_fields] || $k ni {1 2 3 4 5}} {
@@ -202,9 +222,10 @@ proc parameters::read {path} {
 }
 
 # Write a nominal file from the command line
-# tclsh model/parameters.tcl LADDER_CAPS OUT KEY VALUE ... sets the scalars and one op-amp
-# set for all five, for example period 25e-9 window 11e-9 skew 0 nonlinear 1 substeps 16
-# gain 3000 ugf 8e8 pole2 4e8 slew 3e8 cubic 0.5.
+# tclsh model/parameters.tcl LADDER_CAPS OUT KEY VALUE ... sets the scalars, one op-amp set
+# for all five and one series resistance (key switch) for every switched branch, for example
+# period 25e-9 window1 11.6e-9 window2 11.6e-9 skew 0 nonlinear 1 substeps 16 sampler 1e-12
+# output 1e-12 switch 150 gain 3000 ugf 8e8 pole2 4e8 slew 3e8 cubic 0.5.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2 || [llength $argv] % 2} {
         puts stderr "usage: tclsh model/parameters.tcl LADDER_CAPS OUT KEY VALUE ..."
@@ -216,6 +237,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach {key value} [lrange $argv 2 end] {
             if {$key in $parameters::opamp_fields} {
                 for {set k 1} {$k <= 5} {incr k} {dict set values opamp $k $key $value}
+            } elseif {$key eq "switch"} {
+                foreach name $parameters::twins {dict set values switch $name $value}
             } elseif {$key in $parameters::scalars} {
                 dict set values $key $value
             } else {

@@ -12,10 +12,16 @@ module sawladder_model;
   localparam integer BRANCHES = 15;
 
   // State layout
-  // z holds the first-stage outputs y1..y5, then the op-amp outputs x1..x5.
-  localparam integer STATES = 10;
+  // z holds the first-stage outputs y1..y5, the op-amp outputs x1..x5, the charge q1..q5 that
+  // each summing node keeps on its staying capacitors, the top-plate charge t of each switched
+  // branch's twin on this phase, and the input held over the phase. Charges are kept over
+  // their capacitance, in volts, so that the network's rates stay near the settling's.
+  localparam integer STATES = 27;
   localparam integer Y = 0;
   localparam integer X = 5;
+  localparam integer Q = 10;
+  localparam integer T = 15;
+  localparam integer U = 26;
 
   // Taylor terms of the scaled exponential
   localparam integer TERMS = 16;
@@ -28,9 +34,12 @@ module sawladder_model;
   integer crossed [0:BRANCHES-1];
 
   // Parameters, per side of the differential path
-  real period, window, skew;
+  real period, skew, sampler, output_load;
+  real window [0:1];
   integer nonlinear, substeps;
   real capacitor [0:BRANCHES-1][0:1];
+  real resistance [0:BRANCHES-1];
+  integer slot [0:BRANCHES-1];
   real integrating [1:5];
   real pad [1:5];
   real opamp_input;
@@ -39,17 +48,19 @@ module sawladder_model;
   // Op-amp rates in rad/s
   real unity [1:5], first_pole [1:5], second_pole [1:5];
 
-  // Summing node network of each phase
+  // Summing node network
+  // Each summing node's voltage is a fixed combination of the states, v = volt z, and each
+  // switched twin's bottom plate sits at bottom z in its transfer phase.
   real stay [1:5];
-  real total [0:1][1:5];
-  real sense [0:1][1:5][1:5];
+  real volt [1:5][0:STATES-1];
+  real bottom [0:BRANCHES-1][0:STATES-1];
+  real kick;
 
   // Exact step of the linear network on each phase
   real jacobian [0:STATES-1][0:STATES-1];
   real phi [0:1][0:STATES-1][0:STATES-1];
   real gamma1 [0:1][0:STATES-1][1:5];
   real gamma2 [0:1][0:STATES-1][1:5];
-  real step;
   integer steps;
 
   // Scratch of the exponential
@@ -68,8 +79,6 @@ module sawladder_model;
   real drive_now [1:5];
   real drive_start [1:5];
   real v [1:5];
-  real offset [1:5];
-  real held [1:5];
 
   // Stimulus
   string stimulus_kind;
@@ -94,6 +103,7 @@ module sawladder_model;
   endtask
 
   task define_branches;
+    integer b, s;
     branch(0, "in", 1, 0, INPUT, 0);
     branch(1, "t1", 1, 1, FREE, 0);
     branch(2, "b13", 1, 3, COUPLING, 1);
@@ -109,6 +119,16 @@ module sawladder_model;
     branch(12, "t5", 5, 5, FREE, 0);
     branch(13, "b53", 5, 3, COUPLING, 1);
     branch(14, "e45", 5, 4, DELAYED, 0);
+
+    // Number the switched branches
+    s = 0;
+    for (b = 0; b < BRANCHES; b++) begin
+      slot[b] = -1;
+      if (kind[b] != COUPLING) begin
+        slot[b] = s;
+        s++;
+      end
+    end
   endtask
 
   // Signed coefficient of one twin
@@ -123,8 +143,9 @@ module sawladder_model;
 
   // Read the parameter file
   // The runner has checked the file strictly. Check again that every entry arrived.
-  integer seen_scalar [0:4];
+  integer seen_scalar [0:7];
   integer seen_capacitor [0:BRANCHES-1][0:1];
+  integer seen_switch [0:BRANCHES-1];
   integer seen_integrating [1:5], seen_pad [1:5], seen_opamp [1:5];
   integer seen_input;
 
@@ -174,6 +195,7 @@ module sawladder_model;
     integer file, code, number, k, b;
     string line, word, label;
     real value, opamp_gain, opamp_ugf, opamp_pole2, opamp_slew, opamp_cubic;
+    integer found;
     file = $fopen(parameter_path, "r");
     if (file == 0) $fatal(1, "parameter file %s is missing", parameter_path);
     number = 0;
@@ -186,6 +208,17 @@ module sawladder_model;
         if ($sscanf(line, "cap %s %f", label, value) != 2)
           $fatal(1, "%s line %0d does not parse: %s", parameter_path, number, line);
         store_capacitor(label, value, number);
+      end else if (word == "switch") begin
+        if ($sscanf(line, "switch %s %f", label, value) != 2)
+          $fatal(1, "%s line %0d does not parse: %s", parameter_path, number, line);
+        found = 0;
+        for (b = 0; b < BRANCHES; b++)
+          if (kind[b] != COUPLING && label == name[b]) begin
+            resistance[b] = value;
+            seen_switch[b]++;
+            found = 1;
+          end
+        if (!found) $fatal(1, "%s line %0d names no switched branch of the model: %s", parameter_path, number, label);
       end else if (word == "opamp") begin
         if ($sscanf(line, "opamp %d gain %f ugf %f pole2 %f slew %f cubic %f", k, opamp_gain,
                     opamp_ugf, opamp_pole2, opamp_slew, opamp_cubic) != 6 || k < 1 || k > 5)
@@ -202,18 +235,27 @@ module sawladder_model;
         if (label == "period") begin
           period = value;
           seen_scalar[0]++;
-        end else if (label == "window") begin
-          window = value;
+        end else if (label == "window1") begin
+          window[0] = value;
           seen_scalar[1]++;
+        end else if (label == "window2") begin
+          window[1] = value;
+          seen_scalar[2]++;
         end else if (label == "skew") begin
           skew = value;
-          seen_scalar[2]++;
+          seen_scalar[3]++;
         end else if (label == "nonlinear") begin
           nonlinear = $rtoi(value);
-          seen_scalar[3]++;
+          seen_scalar[4]++;
         end else if (label == "substeps") begin
           substeps = $rtoi(value);
-          seen_scalar[4]++;
+          seen_scalar[5]++;
+        end else if (label == "sampler") begin
+          sampler = value;
+          seen_scalar[6]++;
+        end else if (label == "output") begin
+          output_load = value;
+          seen_scalar[7]++;
         end else begin
           $fatal(1, "%s line %0d has an unknown entry: %s", parameter_path, number, label);
         end
@@ -222,18 +264,24 @@ module sawladder_model;
     $fclose(file);
 
     // Check that every entry came exactly once
-    for (k = 0; k < 5; k++)
+    for (k = 0; k < 8; k++)
       if (seen_scalar[k] != 1)
-        $fatal(1, "%s does not give period, window, skew, nonlinear and substeps once each", parameter_path);
+        $fatal(1, "%s does not give period, window1, window2, skew, nonlinear, substeps, sampler and output once each",
+               parameter_path);
     for (k = 1; k <= 5; k++)
       if (seen_integrating[k] != 1 || seen_pad[k] != 1 || seen_opamp[k] != 1)
         $fatal(1, "%s does not give f%0d, p%0d and opamp %0d once each", parameter_path, k, k, k);
     for (b = 0; b < BRANCHES; b++)
       if (seen_capacitor[b][0] != 1 || seen_capacitor[b][1] != 1)
         $fatal(1, "%s does not give both twins of %s once each", parameter_path, name[b]);
+    for (b = 0; b < BRANCHES; b++)
+      if (kind[b] != COUPLING && (seen_switch[b] != 1 || resistance[b] <= 0.0))
+        $fatal(1, "%s does not give the switch of %s once each", parameter_path, name[b]);
     if (seen_input != 1) $fatal(1, "%s does not give the op-amp input capacitance once", parameter_path);
-    if (substeps < 1 || window <= 0.0 || window > period / 2.0 - (skew < 0.0 ? -skew : skew))
-      $fatal(1, "%s gives no usable window", parameter_path);
+    if (sampler <= 0.0 || output_load <= 0.0) $fatal(1, "%s gives no usable sampler and output load", parameter_path);
+    for (k = 0; k < 2; k++)
+      if (substeps < 1 || window[k] <= 0.0 || window[k] > period / 2.0 - (skew < 0.0 ? -skew : skew))
+        $fatal(1, "%s gives no usable window on phase %0d", parameter_path, k + 1);
   endtask
 
   // Read the stimulus
@@ -264,7 +312,7 @@ module sawladder_model;
 
   // Input at the edge that ends half period n
   // Phase 1 ends on even n, phase 2 on odd n, whose edge comes skew late. The skew moves
-  // only the sampling instant, and both phases keep the same settling window.
+  // only the sampling instant, and each phase keeps its own settling window.
   function automatic real input_at(input integer n);
     real time_of_edge;
     if (stimulus_kind == "samples") return samples[n];
@@ -276,25 +324,37 @@ module sawladder_model;
   // Twin a transfers on phase 1 and twin b on phase 2: in spice/ladder.spice twin a's top
   // plate meets the summing node through top_switch on p1 (xtap, xtan), twin b's on p2, as
   // the twin_ratio bench also states. A node keeps its integrating capacitor, pad, op-amp
-  // input and bridging branches, and takes one twin of every switched branch per phase.
-  // Its voltage is v = sum of sense * x + offset, by charge conservation.
+  // input and bridging branches, whose charge stay q it holds across phases, so
+  //   stay v = stay q + integrating x - sum of bridging c x.
+  // A twin's bottom plate sits at -c x / C of its source when delay-free, at vcm when
+  // delayed, and at -c u / C for the input branch, with c signed and C its size.
   task automatic define_network;
-    integer p, k, j, b;
+    integer k, b, i;
+    real sign;
     for (k = 1; k <= 5; k++) stay[k] = integrating[k] + pad[k] + opamp_input;
     for (b = 0; b < BRANCHES; b++)
       if (kind[b] == COUPLING) stay[row[b]] += capacitor[b][0];
-    for (p = 0; p < 2; p++) begin
-      for (k = 1; k <= 5; k++) begin
-        total[p][k] = stay[k];
-        for (j = 1; j <= 5; j++) sense[p][k][j] = 0.0;
-      end
-      for (b = 0; b < BRANCHES; b++)
-        if (kind[b] != COUPLING) total[p][row[b]] += capacitor[b][p];
-      for (k = 1; k <= 5; k++) sense[p][k][k] = integrating[k] / total[p][k];
-      for (b = 0; b < BRANCHES; b++)
-        if (kind[b] == FREE || kind[b] == COUPLING)
-          sense[p][row[b]][source[b]] -= coefficient(b, p) / total[p][row[b]];
+    for (k = 1; k <= 5; k++) begin
+      for (i = 0; i < STATES; i++) volt[k][i] = 0.0;
+      volt[k][Q+k-1] = 1.0;
+      volt[k][X+k-1] = integrating[k] / stay[k];
     end
+    for (b = 0; b < BRANCHES; b++) begin
+      for (i = 0; i < STATES; i++) bottom[b][i] = 0.0;
+      sign = coefficient(b, 0) / capacitor[b][0];
+      case (kind[b])
+        COUPLING: volt[row[b]][X+source[b]-1] -= coefficient(b, 0) / stay[row[b]];
+        FREE: bottom[b][X+source[b]-1] = -sign;
+        INPUT: bottom[b][U] = -sign;
+        default: ;
+      endcase
+    end
+
+    // Share the ADC sampler's charge with I5's output
+    // The sampler arrives cleared at the start of each window. The output holds its load and
+    // the integrating capacitor in series with the rest of I5's summing node.
+    kick = output_load + integrating[5] * (stay[5] - integrating[5]) / stay[5];
+    kick = kick / (kick + sampler);
   endtask
 
   // Op-amp rates
@@ -309,18 +369,32 @@ module sawladder_model;
   endtask
 
   // Linear network on phase p
-  // dy/dt = -unity (sense x + offset) - first_pole y and dx/dt = second_pole (y - x),
-  // with the op-amp input e = -v. The offset and the nonlinearity enter as a drive on y.
+  // dy/dt = -unity v - first_pole y and dx/dt = second_pole (y - x), with the op-amp input
+  // e = -v. Each twin of phase p passes i = (t + bottom z - v) / R from its top plate to its
+  // summing node, so C dt/dt = -i and stay dq/dt = sum of i. The input holds.
+  // The nonlinearity enters as a drive on y.
   task automatic define_jacobian(input integer p);
-    integer i, j, k;
+    integer i, j, k, b, r;
+    real conductance;
     for (i = 0; i < STATES; i++)
       for (j = 0; j < STATES; j++) jacobian[i][j] = 0.0;
     for (k = 1; k <= 5; k++) begin
-      jacobian[Y+k-1][Y+k-1] = -first_pole[k];
-      for (j = 1; j <= 5; j++) jacobian[Y+k-1][X+j-1] = -unity[k] * sense[p][k][j];
+      for (j = 0; j < STATES; j++) jacobian[Y+k-1][j] = -unity[k] * volt[k][j];
+      jacobian[Y+k-1][Y+k-1] += -first_pole[k];
       jacobian[X+k-1][Y+k-1] = second_pole[k];
       jacobian[X+k-1][X+k-1] = -second_pole[k];
     end
+    for (b = 0; b < BRANCHES; b++)
+      if (kind[b] != COUPLING) begin
+        r = row[b];
+        conductance = 1.0 / resistance[b];
+        for (j = 0; j < STATES; j++) begin
+          jacobian[T+slot[b]][j] -= conductance / capacitor[b][p] * (bottom[b][j] - volt[r][j]);
+          jacobian[Q+r-1][j] += conductance / stay[r] * (bottom[b][j] - volt[r][j]);
+        end
+        jacobian[T+slot[b]][T+slot[b]] -= conductance / capacitor[b][p];
+        jacobian[Q+r-1][T+slot[b]] += conductance / stay[r];
+      end
   endtask
 
   // Exponential step of length h on phase p
@@ -414,25 +488,25 @@ module sawladder_model;
   endtask
 
   // Summing node voltage of integrator k for the states in probe
-  function automatic real summing_node(input integer p, input integer k);
+  function automatic real summing_node(input integer k);
     real sum;
     integer j;
-    sum = offset[k];
-    for (j = 1; j <= 5; j++) sum += sense[p][k][j] * probe[X+j-1];
+    sum = 0.0;
+    for (j = 0; j < STATES; j++) sum += volt[k][j] * probe[j];
     return sum;
   endfunction
 
   // Force on each first stage for the states in probe
   // The first stage's current saturates at the slew rate, and its static transfer holds
   // the output v at an input of (v + cubic v^3) / gain. The linear part of both lives in
-  // the jacobian, so only the rest is added here, to the offset's drive.
-  task automatic drive(input integer p);
+  // the jacobian, so only the rest is added here.
+  task automatic drive;
     integer k;
     real error, linear, stage;
     for (k = 1; k <= 5; k++) begin
-      drive_now[k] = -unity[k] * offset[k];
+      drive_now[k] = 0.0;
       if (nonlinear) begin
-        error = -summing_node(p, k);
+        error = -summing_node(k);
         linear = unity[k] * error;
         stage = probe[Y+k-1];
         drive_now[k] += slew[k] * $tanh(linear / slew[k]) - linear;
@@ -448,7 +522,7 @@ module sawladder_model;
     integer i, k, m;
     real sum;
     for (i = 0; i < STATES; i++) probe[i] = z[i];
-    drive(p);
+    drive;
     for (m = 1; m <= 5; m++) drive_start[m] = drive_now[m];
     for (i = 0; i < STATES; i++) begin
       sum = 0.0;
@@ -458,7 +532,7 @@ module sawladder_model;
     end
     if (nonlinear) begin
       for (i = 0; i < STATES; i++) probe[i] = trial[i];
-      drive(p);
+      drive;
       for (i = 0; i < STATES; i++) begin
         sum = trial[i];
         for (m = 1; m <= 5; m++) sum += gamma2[p][i][m] * (drive_now[m] - drive_start[m]);
@@ -469,13 +543,15 @@ module sawladder_model;
   endtask
 
   // One half period
-  // Charge on each summing node is conserved as the twins of the last phase leave and
-  // those of this phase join, so every integrator obeys
+  // The twins of the last phase leave with their charge and those of this phase join: a
+  // delay-free twin empty, a delayed one holding -c x(n-1) of its source, and the input's
+  // holding -c u(n-1), each over its size C. Each summing node keeps q. The ADC's cleared sampler then meets the
+  // output, and the network settles over this phase's window. With no switch resistance
+  // and no sampler this is the charge equation
   //   total v(n) - stay v(n-1) = integrating (x(n) - x(n-1))
   //     - sum of free and bridging c x(n) + sum of bridging c x(n-1)
-  //     - sum of delayed c x(n-1) - input c (u(n) + u(n-1))
-  // while the op-amps settle over the window. I1, I3 and I5 share the bridging branches,
-  // so they settle together.
+  //     - sum of delayed c x(n-1) - input c (u(n) + u(n-1)).
+  // I1, I3 and I5 share the bridging branches, so they settle together.
   real input_previous;
 
   task automatic half_period(input integer n);
@@ -484,30 +560,27 @@ module sawladder_model;
     p = n % 2;
     input_now = input_at(n);
 
-    // Hold the charge of the staying capacitors and the joining twins
-    for (k = 1; k <= 5; k++) held[k] = stay[k] * v[k] - integrating[k] * z[X+k-1];
+    // Join the twins of this phase
     for (b = 0; b < BRANCHES; b++) begin
-      c = coefficient(b, p);
+      c = coefficient(b, p) / capacitor[b][p];
       case (kind[b])
-        COUPLING: held[row[b]] += c * z[X+source[b]-1];
-        DELAYED: held[row[b]] -= c * z[X+source[b]-1];
-        INPUT: held[row[b]] -= c * input_previous;
+        FREE: z[T+slot[b]] = 0.0;
+        DELAYED: z[T+slot[b]] = -c * z[X+source[b]-1];
+        INPUT: z[T+slot[b]] = -c * input_previous;
         default: ;
       endcase
     end
+    z[U] = input_now;
 
-    // Place the summing nodes for this half period
-    for (k = 1; k <= 5; k++) offset[k] = held[k];
-    for (b = 0; b < BRANCHES; b++)
-      if (kind[b] == INPUT) offset[row[b]] -= coefficient(b, p) * input_now;
-    for (k = 1; k <= 5; k++) offset[k] = offset[k] / total[p][k];
+    // Share the sampler's charge
+    z[X+4] = kick * z[X+4];
 
     // Settle over the window
     for (s = 0; s < steps; s++) advance(p);
 
     // Keep the summing nodes at the window's end
     for (k = 0; k < STATES; k++) probe[k] = z[k];
-    for (k = 1; k <= 5; k++) v[k] = summing_node(p, k);
+    for (k = 1; k <= 5; k++) v[k] = summing_node(k);
     input_previous = input_now;
   endtask
 
@@ -522,7 +595,7 @@ module sawladder_model;
 
     // Read the inputs
     define_branches;
-    for (k = 0; k < 5; k++) seen_scalar[k] = 0;
+    for (k = 0; k < 8; k++) seen_scalar[k] = 0;
     for (k = 1; k <= 5; k++) begin
       seen_integrating[k] = 0;
       seen_pad[k] = 0;
@@ -531,19 +604,19 @@ module sawladder_model;
     for (b = 0; b < BRANCHES; b++) begin
       seen_capacitor[b][0] = 0;
       seen_capacitor[b][1] = 0;
+      seen_switch[b] = 0;
     end
     seen_input = 0;
     read_parameters;
     read_stimulus;
 
     // Prepare both phases
-    // With the nonlinearity off the network is linear, so one exact step spans the window.
+    // With the nonlinearity off the network is linear, so one exact step spans each window.
     define_network;
     define_opamps;
     steps = nonlinear ? substeps : 1;
-    step = window / steps;
-    exponential(0, step);
-    exponential(1, step);
+    exponential(0, window[0] / steps);
+    exponential(1, window[1] / steps);
 
     // Start at rest
     for (k = 0; k < STATES; k++) z[k] = 0.0;

@@ -116,4 +116,46 @@ test arguments-short {a small record with no ratio fails} -body {
     exec tclsh $script large.txt 1e-9 12.5e-9 96 4 small.txt
 } -returnCodes error -match glob -result {*usage*}
 
+puts "distortion: double-sampling image"
+
+# Held samples with a phase-alternating gain
+# Write a bin-4 tone of 0.3 V peak whose even samples are scaled by 1 + error and odd ones by
+# 1 - error, which puts a line of error times the tone at bin 44.
+proc alternating_tone {path error {line 0.0} {place 44}} {
+    set channel [open $path w]
+    for {set n 0} {$n < 100} {incr n} {
+        set phase [expr {2.0 * acos(-1.0) * 4 * $n / 96.0}]
+        set sign [expr {$n % 2 == 0 ? 1.0 : -1.0}]
+        set value [expr {0.3 * sin($phase) * (1.0 + $sign * $error) + $line * cos(2.0 * acos(-1.0) * $place * $n / 96.0)}]
+        puts $channel "[expr {$n * 12.5e-9}] $value"
+        puts $channel "[expr {($n + 1) * 12.5e-9 - 1e-12}] $value"
+    }
+    close $channel
+    return $path
+}
+
+test image-known {a 1 % phase-alternating gain reads -40 dB} -body {
+    set output [exec tclsh $script [alternating_tone [file join $folder image.txt] 0.01] 1e-9 12.5e-9 96 4]
+    expr {abs([figure $output image_dbc] + 40.0) < 1e-3}
+} -result 1
+
+test image-doubled {a 2 % phase-alternating gain reads 6 dB higher} -body {
+    set output [exec tclsh $script [alternating_tone [file join $folder image.txt] 0.02] 1e-9 12.5e-9 96 4]
+    expr {abs([figure $output image_dbc] + 33.979) < 1e-3}
+} -result 1
+
+test image-sign {a gain that alternates the other way reads the same} -body {
+    set output [exec tclsh $script [alternating_tone [file join $folder image.txt] -0.01] 1e-9 12.5e-9 96 4]
+    expr {abs([figure $output image_dbc] + 40.0) < 1e-3}
+} -result 1
+
+test image-other-line {a line at bin 40 is not the image} -body {
+    set output [exec tclsh $script [alternating_tone [file join $folder image.txt] 0.0 0.003 40] 1e-9 12.5e-9 96 4]
+    expr {[figure $output image_dbc] < -200}
+} -result 1
+
+test image-odd-record {a record of odd length has no image bin} -body {
+    set output [exec tclsh $script [alternating_tone [file join $folder image.txt] 0.01] 1e-9 12.5e-9 95 4]
+} -returnCodes error -match glob -result {*no distinct image*}
+
 cleanupTests

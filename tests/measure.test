@@ -123,6 +123,53 @@ test floor-garbled {a garbled sample fails} -body {
     spectrum::stopband_floor_db [lreplace $response 3 3 x?] $rate 12.5e6 40e6
 } -returnCodes error -match glob -result {*non-numeric*}
 
+puts "measure: stopband notches"
+
+# Notched response
+# Convolve a pair of zeros of radius 0.9999 at each frequency given, and a zero at half the rate.
+proc zeros_response {args} {
+    global rate
+    set response {1.0 1.0}
+    foreach frequency $args {
+        set w [expr {2.0 * acos(-1.0) * $frequency / $rate}]
+        set factor [list 1.0 [expr {-2.0 * 0.9999 * cos($w)}] [expr {0.9999 ** 2}]]
+        set product {}
+        for {set n 0} {$n < [llength $response] + 2} {incr n} {
+            set sum 0.0
+            for {set m 0} {$m < 3} {incr m} {
+                set index [expr {$n - $m}]
+                if {$index >= 0 && $index < [llength $response]} {
+                    set sum [expr {$sum + [lindex $factor $m] * [lindex $response $index]}]
+                }
+            }
+            lappend product $sum
+        }
+        set response $product
+    }
+    return $response
+}
+
+test notches-known {two notches at 12.7 and 17.1 MHz} -body {
+    set found [spectrum::notches [zeros_response 12.7e6 17.1e6] $rate 12.5e6 39.9e6]
+    lmap notch $found target {12.7e6 17.1e6} {expr {abs([lindex $notch 0] - $target) < 1e3}}
+} -result {1 1}
+
+test notches-order {zeros given the other way round come back in frequency order} -body {
+    set found [spectrum::notches [zeros_response 17.1e6 12.7e6] $rate 12.5e6 39.9e6]
+    lmap notch $found target {12.7e6 17.1e6} {expr {abs([lindex $notch 0] - $target) < 1e3}}
+} -result {1 1}
+
+test notches-depth {each notch is deeper than the stopband beside it} -body {
+    set samples [zeros_response 12.7e6 17.1e6]
+    set found [spectrum::notches $samples $rate 12.5e6 39.9e6]
+    set beside [expr {-[spectrum::relative_db $samples 15e6 $rate]}]
+    list [expr {[lindex $found 0 1] > $beside + 10}] [expr {[lindex $found 1 1] > $beside + 10}]
+} -result {1 1}
+
+test notches-too-few {a response with one notch fails} -body {
+    spectrum::notches [zeros_response 12.7e6] $rate 12.5e6 39.9e6
+} -returnCodes error -match glob -result {*holds 1 notches, not 2*}
+
 puts "measure: sampling a waveform"
 test sample-interpolates {linear interpolation between points} -body {
     spectrum::sample {{0 1 2 3} {0 10 20 30}} 0.5 1.0 3
@@ -246,6 +293,32 @@ test impulse-script-floor {the impulse script prints the floor beside a notch} -
     regexp {atten_1p25fc_db = ([0-9.eE+-]+)} $output -> notch
     list [expr {abs($floor - [notched_floor_db 2]) < 0.005}] [expr {$notch > 100.0}]
 } -result {1 1}
+
+test impulse-script-notches {the impulse script prints the notches it is asked for} -body {
+    set times {}
+    set values {}
+    set n -8
+    foreach value [concat {0 0 0 0 0 0 0 0} [zeros_response 12.7e6 17.1e6] [lrepeat 190 0.0]] {
+        lappend times [expr {$n * 12.5e-9}] [expr {($n + 1) * 12.5e-9 - 1e-12}]
+        lappend values [expr {0.3 + 0.1 * $value}] [expr {0.3 + 0.1 * $value}]
+        incr n
+    }
+    set path [write_wave [list $times $values] zeros.txt]
+    set output [exec tclsh [file join $here .. measure impulse.tcl] $path 1e-9 12.5e-9 192 8 2]
+    regexp {notch1_mhz = ([0-9.eE+-]+)} $output -> first
+    regexp {notch2_mhz = ([0-9.eE+-]+)} $output -> second
+    list [expr {abs($first - 12.7) < 0.001}] [expr {abs($second - 17.1) < 0.001}]
+} -result {1 1}
+
+test impulse-script-no-notch {the impulse script fails when a notch asked for is missing} -body {
+    set path [write_wave [stepped_wave 0.05 0.3] impulse.txt]
+    exec tclsh [file join $here .. measure impulse.tcl] $path 1e-9 12.5e-9 190 8 2
+} -returnCodes error -match glob -result {*holds 0 notches, not 2*}
+
+test impulse-script-notch-count {a garbled notch count fails} -body {
+    set path [write_wave [stepped_wave 0.05 0.3] impulse.txt]
+    exec tclsh [file join $here .. measure impulse.tcl] $path 1e-9 12.5e-9 190 8 two
+} -returnCodes error -match glob -result {*not a positive whole number*}
 
 test impulse-script-missing {the impulse script fails on a missing waveform} -body {
     exec tclsh [file join $here .. measure impulse.tcl] [file join $folder none.txt] 1e-9 12.5e-9 190 8

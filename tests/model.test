@@ -36,11 +36,13 @@ proc with_opamp {values k args} {
     return $values
 }
 
-# Make every op-amp ideal and the network linear, with equal twins and no skew
+# Make every op-amp ideal and the network linear, with no skew
+# Each switch keeps 1 ohm, so the twins settle within picoseconds.
 proc ideal {values} {
     for {set k 1} {$k <= 5} {incr k} {
         set values [with_opamp $values $k gain 1e9 ugf 1e11 pole2 1e12 slew 1e14 cubic 0]
     }
+    foreach name $parameters::twins {dict set values switch $name 1}
     dict set values nonlinear 0
     dict set values skew 0
     return $values
@@ -92,7 +94,7 @@ proc gain_at {samples frequency rate} {
 
 set plausible [parameters::read [file join $cases model_plausible.txt]]
 set rate [expr {2.0 / [dict get $plausible period]}]
-set window [dict get $plausible window]
+set window [dict get $plausible window1]
 
 puts "model: parameters from the ladder's capacitor file"
 test nominal-values {nominal capacitances and loop figures as the capacitor file gives them} -body {
@@ -161,7 +163,7 @@ test read-missing {a missing parameter file fails} -body {
 
 test read-garbled {a garbled number fails on its line} -body {
     parameters::read [file join $cases model_garbled.txt]
-} -returnCodes error -match glob -result {*line 3 window: 11e-9x is not a number}
+} -returnCodes error -match glob -result {*line 3 window1: 11e-9x is not a number}
 
 test read-unknown {an unknown capacitor fails on its line} -body {
     parameters::read [file join $cases model_unknown.txt]
@@ -173,7 +175,7 @@ test read-duplicate {a repeated entry fails on its line} -body {
 
 test read-short {a missing entry fails} -body {
     parameters::read [file join $cases model_short.txt]
-} -returnCodes error -match glob -result {*has no window}
+} -returnCodes error -match glob -result {*has no window1}
 
 test read-headless {a file without its title line fails on line 1} -body {
     parameters::read [file join $cases model_headless.txt]
@@ -184,8 +186,31 @@ test read-order {op-amp fields out of order fail on their line} -body {
 } -returnCodes error -match glob -result {*line 2 has pole2 where ugf belongs}
 
 test read-window {a window longer than the short half period fails} -body {
-    parameters::read [write_case long_window [dict replace $plausible window 12.6e-9]]
-} -returnCodes error -match glob -result {*does not fit*}
+    parameters::read [write_case long_window [dict replace $plausible window2 12.6e-9]]
+} -returnCodes error -match glob -result {*window2 12.6e-9 does not fit*}
+
+# Drop one line of the plausible case
+proc without {name pattern} {
+    set text [regsub -all -line "^$pattern .*\n" [read_text [file join $::cases model_plausible.txt]] {}]
+    write_scratch $name.txt $text
+}
+
+test read-no-window {a file without phase 2's window fails} -body {
+    parameters::read [without no_window window2]
+} -returnCodes error -match glob -result {*has no window2}
+
+test read-no-switch {a file without one branch's switch resistance fails} -body {
+    parameters::read [without no_switch {switch e23}]
+} -returnCodes error -match glob -result {*has no switch e23}
+
+test read-no-sampler {a file without the sampler's capacitance fails} -body {
+    parameters::read [without no_sampler sampler]
+} -returnCodes error -match glob -result {*has no sampler}
+
+test read-bad-switch {a switch resistance of zero fails on its line} -body {
+    set text [regsub -line {^switch t5 .*$} [read_text [file join $cases model_plausible.txt]] {switch t5 0}]
+    parameters::read [write_scratch zero_switch.txt $text]
+} -returnCodes error -match glob -result {*line * switch t5: 0 is not positive}
 
 test write-incomplete {writing a set without an entry fails} -body {
     write_case incomplete [dict remove $plausible skew]
@@ -315,6 +340,54 @@ test image-skew-formula {with ideal op-amps a skew s gives pi fin s |H(fs/2 - fi
     puts [format "model: image %.4e at 10 ps, formula %.4e" $image $expected]
     expr {abs($image / $expected - 1.0) < 0.01}
 } -result 1
+
+test image-window-formula {with ideal op-amps but I2, unequal windows give the image of I2's alternating residue} -body {
+    # I2's summing node keeps a residue v = beta k (x2(n-1) - x2(n)), k = e / (1 - e) and
+    # e = exp(-window beta 2 pi ugf) on each phase. Half the difference of k alternates, so
+    # a tone X2 at theta injects (total - stay z^-1) beta dk (e^-j theta - 1) X2 into I2's
+    # charge equation at pi + theta, which the network carries to the output. The mean
+    # residue, left out of the formula, moves the image by about its own size, under 0.1 %.
+    set ugf 4.5e8
+    set windows {11e-9 10e-9}
+    set values [with_opamp [ideal $plausible] 2 ugf $ugf pole2 1e13]
+    set frequency [expr {$rate * 4.0 / 96.0}]
+    set theta [expr {2.0 * $pi * $frequency / $rate}]
+    set beta [expr {[dict get $values cap f2] / [total $values 2 a]}]
+    set matrices [network $values a]
+    lassign $matrices m0 m1 g
+    set x [ladder::state_response $matrices $frequency]
+    set tone [ladder::cabs [lindex $x 4]]
+    set misses {}
+    foreach order [list $windows [lreverse $windows]] {
+        lassign $order first second
+        set image [image_of window_$first [dict replace $values window1 $first window2 $second]]
+        set k {}
+        foreach w $order {
+            set e [expr {exp(-$w * $beta * 2.0 * $pi * $ugf)}]
+            lappend k [expr {$e / (1.0 - $e)}]
+        }
+        set dk [expr {([lindex $k 0] - [lindex $k 1]) / 2.0}]
+
+        # Inject the alternating residue at pi + theta
+        lassign [lindex $x 1] xr xi
+        set dr [expr {cos($theta) - 1.0}]
+        set di [expr {-sin($theta)}]
+        set vr [expr {$beta * $dk * ($xr * $dr - $xi * $di)}]
+        set vi [expr {$beta * $dk * ($xr * $di + $xi * $dr)}]
+        set phi [expr {$pi + $theta}]
+        set ar [expr {[total $values 2 a] - [stay $values 2] * cos($phi)}]
+        set ai [expr {[stay $values 2] * sin($phi)}]
+        set b [lrepeat 5 {0.0 0.0}]
+        lset b 1 [list [expr {$ar * $vr - $ai * $vi}] [expr {$ar * $vi + $ai * $vr}]]
+        set folded [ladder::cabs [lindex [ladder::solve_at $m0 $m1 $phi $b] 4]]
+        set expected [expr {$folded / $tone}]
+        puts [format "model: windows %g and %g, image %.4e, formula %.4e" $first $second $image $expected]
+        if {abs($image / $expected - 1.0) > 0.01} {lappend misses $order}
+    }
+    set equal [image_of window_equal [dict replace $values window1 11e-9 window2 11e-9]]
+    puts [format "model: equal windows, image %.3e" $equal]
+    list $misses [expr {$equal < 1e-9}]
+} -result {{} 1}
 
 test image-skew-doubling {a skew of the phase-2 edge gives an image that doubles with it} -body {
     # The stopband holds the image of input skew near 3e-7 at 10 ps.

@@ -186,7 +186,7 @@ test model-short {a model response short of 192 samples fails} -body {
 puts "plots: corners of a run folder"
 test corners-order {the locked corners come first in their order, others after} -body {
     set folder [file join $scratch order]
-    foreach path {filter_impulse/ff_cold filter_impulse/extra model_match/tt filter_impulse/ss_hot} {
+    foreach path {filter_impulse/ff_cold filter_impulse/extra filter_impulse/tt filter_impulse/ss_hot} {
         file mkdir [file join $folder $path]
     }
     plots::corners $folder
@@ -199,37 +199,35 @@ test corners-missing {a missing run folder fails} -body {
 test corners-empty {a run folder without an impulse bench fails} -body {
     file mkdir [file join $scratch empty filter_thd tt]
     plots::corners [file join $scratch empty]
-} -returnCodes error -match glob -result {*no filter_impulse or model_match corner*}
+} -returnCodes error -match glob -result {*no filter_impulse corner*}
 
-test run-file-bench {filter_impulse's file comes before model_match's} -body {
+test run-file-bench {the first bench that has the file is taken} -body {
     set folder [file join $scratch both]
     fir_wave [file join $folder filter_impulse tt impulse.txt] {0.5 0.5}
-    fir_wave [file join $folder model_match tt impulse.txt] {0.5 0.5}
-    file tail [file dirname [file dirname [plots::run_file $folder {filter_impulse model_match} tt impulse.txt]]]
-} -result filter_impulse
+    fir_wave [file join $folder filter_thd tt impulse.txt] {0.5 0.5}
+    list [file tail [file dirname [file dirname [plots::run_file $folder {filter_impulse filter_thd} tt impulse.txt]]]] \
+         [file tail [file dirname [file dirname [plots::run_file $folder {filter_thd filter_impulse} tt impulse.txt]]]]
+} -result {filter_impulse filter_thd}
 
 test run-file-missing {a corner folder without its impulse fails} -body {
     set folder [file join $scratch unrun]
     file mkdir [file join $folder filter_impulse ss_cold]
-    plots::run_file $folder {filter_impulse model_match} ss_cold impulse.txt
+    plots::run_file $folder {filter_impulse} ss_cold impulse.txt
 } -returnCodes error -match glob -result {no impulse.txt at ss_cold*}
 
-test model-file-missing {a model_match corner without the model's response fails} -body {
+test model-file-missing {a filter_impulse corner without the model's response fails} -body {
     set folder [file join $scratch unmodelled]
-    file mkdir [file join $folder model_match tt]
+    file mkdir [file join $folder filter_impulse tt]
     plots::model_file $folder tt
 } -returnCodes error -match glob -result {*no model/response.txt*}
-
-test model-file-none {a corner without model_match has no model curve} -body {
-    plots::model_file [file join $scratch both] ss_hot
-} -result {}
 
 puts "plots: the script end to end"
 # Synthetic run folder
 set run [file join $scratch run spec]
 fir_wave [file join $run filter_impulse tt impulse.txt] {0.25 0.5 0.25}
 fir_wave [file join $run filter_impulse ss_hot impulse.txt] {0.5 0.5}
-fir_model [file join $run model_match tt model response.txt] {0.25 0.5 0.25}
+fir_model [file join $run filter_impulse tt model response.txt] {0.25 0.5 0.25}
+fir_model [file join $run filter_impulse ss_hot model response.txt] {0.5 0.5}
 tone_wave [file join $run filter_thd tt tone.txt] 0.3 {{8 0.003}}
 set output [file join $scratch output]
 file mkdir $output
@@ -242,9 +240,9 @@ test script-plots {the script writes both plots at 640 by 400} -body {
 test script-progress {the script reports which file it read at each corner} -body {
     lassign [run_plots $run $output] status text
     list [regexp {tt transistors from filter_impulse/tt/impulse.txt} $text] \
-         [regexp {tt model from model_match/tt/model/response.txt} $text] \
+         [regexp {tt model from filter_impulse/tt/model/response.txt} $text] \
          [regexp {ss_hot transistors} $text] [regexp {ss_hot model} $text]
-} -result {1 1 1 0}
+} -result {1 1 1 1}
 
 test script-missing-folder {a missing run folder exits non-zero} -body {
     run_plots [file join $scratch none] $output
@@ -260,6 +258,7 @@ test script-garbled {a garbled impulse waveform exits non-zero} -body {
 test script-no-tone {a run without the tt tone exits non-zero and draws nothing} -body {
     set folder [file join $scratch toneless]
     fir_wave [file join $folder filter_impulse tt impulse.txt] {0.5 0.5}
+    fir_model [file join $folder filter_impulse tt model response.txt] {0.5 0.5}
     set empty [file join $scratch empty_output]
     file mkdir $empty
     lassign [run_plots $folder $empty] status text

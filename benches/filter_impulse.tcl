@@ -1,0 +1,38 @@
+# Whole-filter impulse
+# Runs the whole filter's impulse on transistors at the bench's corner and, beside it, the
+# op-amps in their networks, the clock's windows and the switches and samplers, which set the
+# model's parameters. Both impulse responses are measured by the same procedure.
+
+source [file join [file dirname [file normalize [info script]]] whole.tcl]
+
+if {[catch {
+    set setup [characterise::environment filter_impulse]
+    set folder [dict get $setup folder]
+
+    # Start the transistor run
+    puts "filter_impulse: whole filter on transistors at [dict get $setup corner]"
+    whole::deck $setup impulse filter_impulse.sp
+    set run [characterise::start_deck $folder impulse]
+
+    # Characterise and run the model meanwhile
+    set opamps [characterise::opamps $setup]
+    characterise::report $opamps
+    set phases [characterise::phases $setup]
+    set parameter_file [file join $folder parameters.txt]
+    parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] benches/filter_impulse.tcl
+    set model [characterise::model impulse $parameter_file [file join $folder model]]
+    set model_f3db [dict get $model f3db_hz]
+
+    # Measure the transistors
+    set log [characterise::finish_deck $run $folder impulse]
+    puts "filter_impulse: transistor run done"
+    whole::report [whole::printed $log {ready_us output_cm_offset_mv vcm_shift_mv vcm_ripple_mv}]
+    set transistor [whole::measured impulse.tcl {impulse.txt 1000.0e-9 12.5e-9 192 4 2} $folder]
+    whole::report $transistor
+    set transistor_f3db [expr {[dict get $transistor f3db_mhz]*1e6}]
+    puts [format "model_f3db_mhz = %.6g" [expr {$model_f3db/1e6}]]
+    puts [format "f3db_error_pct = %.4f" [expr {100.0*($model_f3db/$transistor_f3db - 1.0)}]]
+} message]} {
+    puts stderr "filter_impulse: $message"
+    exit 1
+}

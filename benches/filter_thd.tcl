@@ -1,0 +1,52 @@
+# Whole-filter tone
+# Runs the whole filter's full-scale and small tones on transistors at the bench's corner. At
+# tt the model runs the same full-scale tone, with its parameters characterised beside the
+# transistor run, for its distortion and its image against the transistors'.
+
+source [file join [file dirname [file normalize [info script]]] whole.tcl]
+
+# Floor of the image comparison
+# Below -80 dBc neither image matters, so each is read no lower than this.
+set image_floor -80.0
+
+if {[catch {
+    set setup [characterise::environment filter_thd]
+    set folder [dict get $setup folder]
+    set typical [expr {[dict get $setup corner] eq "tt"}]
+
+    # Start the transistor run
+    puts "filter_thd: whole filter on transistors at [dict get $setup corner]"
+    whole::deck $setup tone filter_thd.sp
+    set run [characterise::start_deck $folder tone]
+
+    # Characterise and run the model meanwhile
+    if {$typical} {
+        set opamps [characterise::opamps $setup]
+        characterise::report $opamps
+        set phases [characterise::phases $setup]
+        set parameter_file [file join $folder parameters.txt]
+        parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] benches/filter_thd.tcl
+        set model [characterise::model tone $parameter_file [file join $folder model]]
+    }
+
+    # Measure the transistors
+    set log [characterise::finish_deck $run $folder tone]
+    puts "filter_thd: transistor run done"
+    whole::report [whole::printed $log {ready_us power_mw output_cm_offset_mv}]
+    set transistor [whole::measured distortion.tcl {tone.txt 2600.0e-9 12.5e-9 96 4 small.txt 10} $folder]
+    whole::report $transistor
+
+    # Compare the model
+    if {$typical} {
+        set model_thd [dict get $model thd_dbc]
+        set model_image [expr {20.0*log10(max([dict get $model image_ratio], 1e-20))}]
+        set transistor_image [dict get $transistor image_dbc]
+        puts [format "model_thd_dbc = %.4f" $model_thd]
+        puts [format "thd_error_db = %.4f" [expr {$model_thd - [dict get $transistor thd_dbc]}]]
+        puts [format "model_image_dbc = %.4f" $model_image]
+        puts [format "image_error_db = %.4f" [expr {max($model_image, $image_floor) - max($transistor_image, $image_floor)}]]
+    }
+} message]} {
+    puts stderr "filter_thd: $message"
+    exit 1
+}

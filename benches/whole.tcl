@@ -1,0 +1,56 @@
+# Whole-filter runs
+# filter_impulse and filter_thd source this file to run their plain decks through the sign-off
+# header and netlist, beside the model's characterisation in the same command.
+
+source [file join [file dirname [file normalize [info script]]] characterise.tcl]
+
+namespace eval whole {}
+
+# Write a whole-filter deck
+# Puts the sign-off header and netlist under the deck's title, and the root for $ROOT. The
+# sequencer's kit cells come from the kit's own SPICE, which sign-off adds only to its decks.
+proc whole::deck {setup name source} {
+    global env
+    set kit_cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $kit_cells]} {
+        error "the kit's cell SPICE $kit_cells is missing"
+    }
+    set channel [open [file join $characterise::root benches $source] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open [file join [dict get $setup folder] $name.sp] w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include [dict get $setup header]"
+    puts $channel ".include [dict get $setup netlist]"
+    puts $channel ".include $kit_cells"
+    puts $channel [string map [list {$ROOT} $characterise::root] [join [lrange $lines 1 end] \n]]
+    close $channel
+}
+
+# Read the figures a deck prints
+# ngspice prints each vector of a print line as "name = value". The names asked for must all
+# be there.
+proc whole::printed {log names} {
+    set figures [characterise::figures "the deck" [regsub -all {\t} $log " "]]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "the deck printed no $name"
+        }
+    }
+    dict filter $figures script {key value} {expr {$key in $names}}
+}
+
+# Read figures that a measurement script prints
+proc whole::measured {script arguments folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set output [exec tclsh [file join $characterise::root measure $script] {*}$arguments 2>@1]
+    characterise::figures $script $output
+}
+
+# Print figures in the bench's own format
+proc whole::report {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
