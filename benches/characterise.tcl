@@ -70,6 +70,16 @@ proc characterise::figures {source output} {
     return $figures
 }
 
+# Open a deck in the run's folder
+# Writes its title and the sign-off header and netlist, and returns the channel.
+proc characterise::open_deck {setup name title} {
+    set channel [open [file join [dict get $setup folder] $name.sp] w]
+    puts $channel $title
+    puts $channel ".include [dict get $setup header]"
+    puts $channel ".include [dict get $setup netlist]"
+    return $channel
+}
+
 # Circuit part of a plain deck
 # Drops the title, the analysis lines and the control block, and puts the project's root for $ROOT.
 proc characterise::circuit {path} {
@@ -112,10 +122,7 @@ proc characterise::edges {setup} {
     variable root
     variable twin_branches
     set folder [dict get $setup folder]
-    set channel [open [file join $folder edges.sp] w]
-    puts $channel "twin capacitors and sampling edges"
-    puts $channel ".include [dict get $setup header]"
-    puts $channel ".include [dict get $setup netlist]"
+    set channel [open_deck $setup edges "twin capacitors and sampling edges"]
     puts $channel [circuit [file join $root benches twin_ratio.sp]]
     puts $channel [circuit [file join $root benches clock_skew.sp]]
     puts $channel ".control"
@@ -283,10 +290,7 @@ proc characterise::switch_counts {} {
 proc characterise::phases {setup {windows {}}} {
     variable root
     set folder [dict get $setup folder]
-    set channel [open [file join $folder phases.sp] w]
-    puts $channel "phase windows, switch and sampler"
-    puts $channel ".include [dict get $setup header]"
-    puts $channel ".include [dict get $setup netlist]"
+    set channel [open_deck $setup phases "phase windows, switch and sampler"]
     if {$windows eq {}} {
         puts $channel [circuit [file join $root benches clock_skew.sp]]
     }

@@ -15,12 +15,7 @@ if {[catch {
     set run [characterise::start_deck $folder impulse]
 
     # Characterise and run the model meanwhile
-    set opamps [characterise::opamps $setup]
-    characterise::report $opamps
-    set phases [characterise::phases $setup]
-    set parameter_file [file join $folder parameters.txt]
-    parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] benches/filter_impulse.tcl
-    set model [characterise::model impulse $parameter_file [file join $folder model]]
+    set model [whole::model $setup impulse benches/filter_impulse.tcl]
     set model_f3db [dict get $model f3db_hz]
 
     # Measure the transistors

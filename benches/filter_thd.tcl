@@ -21,12 +21,7 @@ if {[catch {
 
     # Characterise and run the model meanwhile
     if {$typical} {
-        set opamps [characterise::opamps $setup]
-        characterise::report $opamps
-        set phases [characterise::phases $setup]
-        set parameter_file [file join $folder parameters.txt]
-        parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] benches/filter_thd.tcl
-        set model [characterise::model tone $parameter_file [file join $folder model]]
+        set model [whole::model $setup tone benches/filter_thd.tcl]
     }
 
     # Measure the transistors

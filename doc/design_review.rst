@@ -36,7 +36,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - rst_n, two-flop en synchroniser cleared by en low.
      - ctrl_bench
-     - open: ctrl is written with rst_n and the cleared synchroniser, its bench is not written yet
+     - closed: ctrl_bench's self-checking bench gives 0 failures and its reset test from unknown flops with en high gives 0 unknown outputs (rows ctrl_failures and ctrl_reset, ``.ci/run`` of 33c72e8)
    * - R5
      - The bridged I1, I3, I5 network settles slower than one loop.
      - minor
@@ -138,13 +138,13 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - The model takes the op-amp's static transfer and slew rate, and its THD is compared with filter_thd's.
      - a project row on the model's THD against filter_thd at tt
-     - open: the model is not written yet; filter_thd gives -58.52 dBc at tt as its reference
+     - open: the model's THD is -91.3 dBc against the transistors' -84.9 dBc at tt, 6.4 dB apart against 3 dB after three recorded attempts (``signoff sim`` of filter_thd at tt, 2026-12-24, and the note on the model's distortion)
    * - D5
      - The image bench took only two branches' twin ratios and no op-amp parameters.
      - serious
      - Each image sample measures every twin pair and the skew in one deck and the five op-amp networks in the same command.
      - image
-     - open: the image bench waits for the model; twin_ratio gives every pair of the input branch and I1 to I5 (sigma 0.097 % or less against 0.11 %) and clock_skew gives 5.9 ps of sigma against 10 ps (a mean of -35 ps), each over 30 samples at tt
+     - closed: every image sample measures the 22 twin pairs, the skew and both phases' windows in one deck and characterises the five op-amps, and the image is 0.000195 (-74.2 dBc) at 3 sigma over 30 samples (``signoff sim`` of image at tt, 2026-12-24)
    * - D6
      - 3sigma of a Rayleigh-like image is kind, and the every-corner filter_thd adds whole-filter runs to CI.
      - minor
@@ -152,4 +152,47 @@ The plan was reviewed before design work started. Each finding below has a faili
      - image, doc/crossings.md, the README's table of CPU minutes
      - open: the README tables the CPU minutes of every bench at every corner; filter_thd takes 113 to 129 CPU minutes a corner and the 30 opamp_loop samples 275, so one sign-off run takes over two hours on 8 cores against the 30 minutes that CI aims at (see the note on CI's run time); the image and its worst sample wait for the model
 
-Findings S1 to S3 come from a second reading of the plan, and D1 to D6 from its review of the drawn core, the model and the logic.
+   * - L1
+     - The ADC's sampler loaded the output on one phase only, gated by clk, and kicked it just before phase 2's branches sampled it.
+     - serious
+     - The ADC samples on both phases, each sampler gated by the filter's s1 or s2 (buffered p1d and p2d), in every whole-filter bench.
+     - filter_impulse at every corner (DC sum, corner, ripple and notches against the synthesis), filter_thd (row image_no_mismatch)
+     - closed for the load: the DC sum is 0.2995 against 0.3000 and the ripple 0.21 to 0.40 dB at every corner, and the line at 40 MHz less the tone is -97.6 dBc at tt (``signoff sim`` of filter_impulse and filter_thd, 2026-12-24, and the note on the ADC's load); the notches stay at 12.4 and 18.2 MHz against 12.7 and 17.1 MHz, and the op-amp property that moves them is not yet found
+   * - L2
+     - The filter's charge lifts vcm, and swing_cm was judged against the lifted pin.
+     - serious
+     - Common-mode rows against the reference, rows on vcm's DC shift and its ripple, the output common mode at vcm.
+     - filter_impulse (rows vcm_shift and vcm_ripple), filter_thd (row swing_cm against the reference), a copy of switch_time at the filter's levels
+     - open: vcm's ripple is cut from 90.5 mV to under 10 mV by dummy switches and decoupling, but its DC shift (5 to 27 mV) and the output common mode against the reference stay unmet until the op-amp's output offset is mended; switch_time at the filter's levels misses at ss_cold (the note on slow switches at ss_cold)
+   * - L3
+     - The model held one typed window for both phases, no switch resistance and no ADC load.
+     - serious
+     - Each phase's window, each branch's switch resistance and the sampler's charge, measured in the same command.
+     - filter_impulse (row model_f3db), filter_thd at tt (rows model_thd and image_agreement), image
+     - closed for the corner and the image: model_f3db is within 0.80 % at every corner, and the model's image with no mismatch agrees with the transistors' below -80 dBc at tt; model_thd stays open (D4)
+   * - L4
+     - Copies made with m share one mismatch draw, so output_cm_mismatch mixes an artefact with the r1 replica's real offset.
+     - serious
+     - Every multiple device with fingers or separate instances, the replicas sized for the output's budget.
+     - opamp_loop's 30 samples (row output_cm_mismatch)
+     - open: left for the op-amp's redesign; output_cm_mismatch is still unmet at 51.1 mV
+   * - L5
+     - clkgen's paths from clk to the two phase gates differ by one inverter, a -35 ps systematic skew.
+     - minor
+     - An inverter on one side against a pass gate of equal delay on the other.
+     - clock_skew (rows clock_skew and clock_skew_mean)
+     - closed: the mean skew is -2.58 ps and its sigma 5.78 ps over 30 samples at tt, and clock_window stays met at every corner (``signoff sim`` of clock_skew and clkgen_edges, 2026-12-24, and the note on clkgen's matched paths)
+   * - L6
+     - The array's p and n units did not share the centroid that the layout script claimed.
+     - minor
+     - The pattern or the comment made true.
+     - tests/layout.test
+     - closed: the whole units of both sides share row 1.538 and column 3, the fractional plates sit 0.07 pitch apart along the row, and the core still passes DRC, LVS and its rows (``signoff run signoff/intcore.toml``, 2026-12-24)
+   * - L7
+     - The op-amp's block benches feed ib from an ideal 20 uA, while the filter's bias gives 12.2 to 22.9 uA over the corners.
+     - serious
+     - Every block bench takes ib from the bias cell, and the bias is designed for what the op-amps need.
+     - opamp_loop, core_loop, filter_noise and the model's characterisation with the bias cell
+     - open: left for the op-amp's redesign
+
+Findings S1 to S3 come from a second reading of the plan, D1 to D6 from its review of the drawn core, the model and the logic, and L1 to L7 from a review of the landed filter against an ideal bilinear elliptic.

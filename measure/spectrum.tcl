@@ -187,9 +187,11 @@ proc spectrum::stopband_floor_db {samples rate low high} {
 }
 
 # Stopband notches
-# Return the `count` deepest local minima of the gain from low to high, found on a 10 kHz grid
-# and refined by golden-section search, as {frequency attenuation} pairs in frequency order.
-# Attenuation is in positive dB below the DC gain.
+# Return the `count` most prominent local minima of the gain from low to high, found on a
+# 10 kHz grid and refined by golden-section search, as {frequency attenuation} pairs in
+# frequency order. Attenuation is in positive dB below the DC gain. A minimum's prominence is
+# how far it lies below the lower of the highest gains on either side before a deeper minimum,
+# so a shallow wiggle on a flat stopband is passed over for a filled notch.
 proc spectrum::notches {samples rate low high {count 2}} {
     set step 10e3
     set frequencies {}
@@ -199,22 +201,34 @@ proc spectrum::notches {samples rate low high {count 2}} {
         lappend gains [relative_db $samples $frequency $rate]
     }
 
-    # Find the grid's local minima
+    # Find the grid's local minima and their prominence
+    set last [expr {[llength $gains] - 1}]
     set minima {}
-    for {set k 1} {$k < [llength $gains] - 1} {incr k} {
+    for {set k 1} {$k < $last} {incr k} {
         set gain [lindex $gains $k]
-        if {$gain < [lindex $gains [expr {$k - 1}]] && $gain <= [lindex $gains [expr {$k + 1}]]} {
-            lappend minima [list $k $gain]
+        if {!($gain < [lindex $gains [expr {$k - 1}]] && $gain <= [lindex $gains [expr {$k + 1}]])} {
+            continue
         }
+        set sides {}
+        foreach direction {-1 1} {
+            set highest $gain
+            for {set j [expr {$k + $direction}]} {$j >= 0 && $j <= $last} {incr j $direction} {
+                set other [lindex $gains $j]
+                if {$other < $gain} break
+                set highest [expr {max($highest, $other)}]
+            }
+            lappend sides $highest
+        }
+        lappend minima [list $k [expr {min(0.0 + [lindex $sides 0], [lindex $sides 1]) - $gain}]]
     }
     if {[llength $minima] < $count} {
         error "the band from $low to $high Hz holds [llength $minima] notches, not $count"
     }
 
-    # Refine the deepest ones
+    # Refine the most prominent ones
     set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set found {}
-    foreach minimum [lrange [lsort -real -index 1 $minima] 0 [expr {$count - 1}]] {
+    foreach minimum [lrange [lsort -real -decreasing -index 1 $minima] 0 [expr {$count - 1}]] {
         set k [lindex $minimum 0]
         set left [lindex $frequencies [expr {$k - 1}]]
         set right [lindex $frequencies [expr {$k + 1}]]

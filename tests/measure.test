@@ -166,6 +166,21 @@ test notches-depth {each notch is deeper than the stopband beside it} -body {
     list [expr {[lindex $found 0 1] > $beside + 10}] [expr {[lindex $found 1 1] > $beside + 10}]
 } -result {1 1}
 
+test notches-wiggle {an echo's shallow wiggles elsewhere in the band do not displace the notches} -body {
+    set samples [zeros_response 12.7e6 17.1e6]
+    set echoed {}
+    for {set n 0} {$n < [llength $samples] + 60} {incr n} {
+        set value [expr {$n < [llength $samples] ? [lindex $samples $n] : 0.0}]
+        if {$n >= 60} {
+            set value [expr {$value + 0.03 * [lindex $samples [expr {$n - 60}]]}]
+        }
+        lappend echoed $value
+    }
+    set found [spectrum::notches $echoed $rate 11e6 39.9e6]
+    list {*}[lmap notch $found target {12.7e6 17.1e6} {expr {abs([lindex $notch 0] - $target) < 1e3}}] \
+         [expr {[llength [spectrum::notches $echoed $rate 11e6 39.9e6 4]] == 4}]
+} -result {1 1 1}
+
 test notches-too-few {a response with one notch fails} -body {
     spectrum::notches [zeros_response 12.7e6] $rate 12.5e6 39.9e6
 } -returnCodes error -match glob -result {*holds 1 notches, not 2*}

@@ -7,7 +7,7 @@ sawladder is the receive-channel filter of an automotive wired-link transceiver.
  vinp --->| input pair --> I1 <==> I2 <==> I3 <==> I4 <==> I5 ---------------->|--> voutp
  vinn --->| (1+z^-1)        \______C13_____/ \______C35_____/                  |--> voutn
  vcm  --->| (0.30 V, decoupled)                                                |
- clk  --->| clkgen --> p1 p1d p2 p2d (every switch)                            |
+ clk  --->| clkgen --> p1 p1d p2 p2d (every switch) --> s1 s2 (ADC sampling)   |--> s1, s2
  en   --->| ctrl (kit cells) --> bias_en, rst                bias --> ib1..ib5 |--> ready
  rst_n -->|                                                                    |
           +--------------------------------------------------------------------+
@@ -22,7 +22,8 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 | Port | Direction | Use |
 |---|---|---|
 | vinp, vinn | in | differential input, 0.6 Vpp full scale |
-| voutp, voutn | out | differential output to the ADC's sampler |
+| voutp, voutn | out | differential output to the ADC's samplers, one per side for each phase |
+| s1, s2 | out | the ADC's sampling phases, buffered copies of p1d and p2d. A phase's sampler connects while its s is high and is cleared while the other's is high. |
 | vcm | in | 0.30 V common-mode reference |
 | clk | in | 40 MHz clock, 47 to 53 % duty, high is phase 1 |
 | en | in | enables the bias and starts the sequence |

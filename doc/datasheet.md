@@ -9,8 +9,9 @@ The filter is double-sampled. Each integrator has two sets of capacitors that ta
 | Port | Direction | Use |
 |---|---|---|
 | vinp, vinn | in | differential input at 0.30 V common mode, 0.6 Vpp differential full scale |
-| voutp, voutn | out | differential output around vcm, drives the ADC's sampling capacitors (1 pF per side in every bench) |
-| vcm | in | 0.30 V common-mode reference from the ADC, decoupled on chip by about 19 pF of MIM |
+| voutp, voutn | out | differential output around vcm, drives the ADC's samplers (two 1 pF per side in every bench, one for each phase) |
+| s1, s2 | out | the ADC's sampling phases, buffered copies of the filter's delayed phases p1d and p2d |
+| vcm | in | 0.30 V common-mode reference from the ADC, decoupled on chip by about 19 pF of MIM and about 300 pF of NMOS gate |
 | clk | in | 40 MHz clock, 47 to 53 % duty, high is phase 1 |
 | en | in | enables the bias and starts the start-up sequence, low clears it at once |
 | rst_n | in | system reset, asserted asynchronously and released on a clock edge |
@@ -18,6 +19,14 @@ The filter is double-sampled. Each integrator has two sets of capacitors that ta
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The benches drive the inputs through 200 ohm per side, the clock with 0.2 ns edges and vcm through 1 kohm, so you should expect the figures below from a source of that kind.
+
+The filter's output is valid on both phases, so the ADC must sample it on both, with one sampler per side for each phase. Connect each phase's sampler to the output while its s is high and clear it while the other phase's s is high. It then connects at the start of a transfer, when the filter's delayed phase rises, and opens after the filter's early phase has frozen the output. A sampler gated by clk itself connects about 0.3 ns before the filter's phase ends and kicks the output that the other phase's branches are sampling, which raises the DC gain by 5 %, lowers the corner by 2 % and puts a -53 dBc image on the output.
+
+| ADC timing | Value at tt |
+|---|---|
+| Sampler connected | while s1 (phase 1) or s2 (phase 2) is high, about 12 ns a phase |
+| Sampler cleared to the reference | while the other phase's s is high |
+| Load the benches place | 1 pF cap_cmim per side for each phase, one nsw to connect it and one to clear it |
 
 The sequencer ctrl is synthesised to kit cells and sits inside the filter. Its outputs stay on chip.
 

@@ -28,13 +28,4 @@ What is left after the ripple's fix follows the op-amp's output offset, so it is
 
 ## Effect on the switches
 
-The shift and the offset lift every level that the switches pass, and at ss_cold the gates reach only 1.08 V. switch_time now runs its branch at the levels that the whole filter shows at ss_cold with the ripple's fix, vcm 0.322 V, summing nodes 0.311 V and a sampled peak of 0.502 V (the output common mode of 0.352 V plus the full-scale 0.15 V). At its earlier levels, 0.3 V and a 0.45 V peak, it printed 0.528 ns at ss_cold. `signoff sim` of switch_time gave these time constants, against 0.6 ns.
-
-| Corner | Sampling | Transfer |
-|---|---|---|
-| tt | 0.254 ns | 0.177 ns |
-| ss_hot | 0.720 ns | 0.390 ns |
-| ss_cold | 1.170 ns | 0.282 ns |
-| ff_cold | 0.123 ns | 0.098 ns |
-
-The row on the switches' time constant is therefore unmet at ss_cold and ss_hot until the op-amp's offset is mended. ss_hot ran at ss_cold's levels, since the whole filter was not run at ss_hot.
+The shift and the offset lift every level that the switches pass, and at ss_cold the gates reach only 1.08 V. A copy of switch_time at the levels that the whole filter shows at ss_cold gives 1.170 ns of sampling time constant there against 0.6 ns. The note on slow switches at ss_cold gives its figures at every corner, and `signoff/pending` lists the miss as switch_time_filter_levels until the op-amp's offset is mended.

@@ -27,8 +27,11 @@ Not found. A uniform shift of the response down in frequency is what integrating
 | 1. Op-amps as measured in their networks | 9.992 MHz, DC sum 0.2993 | the model_match run above |
 | Probe: every op-amp's gain set to 1000, 500 and 300 | 9.964, 9.921 and 9.864 MHz, DC sum 0.2981, 0.2962 and 0.2938 | the model on copies of that run's parameter file |
 
-The probe shows that lower gain can move the corner as far as the transistors' but takes the DC gain the other way, so the op-amps' gain alone is not the cause. model_f3db stays in the pending list.
+| 2. The ADC's samplers on both phases, gated by s1 and s2 | 9.992 MHz against 9.945 MHz on transistors, +0.47 % | `signoff sim` of model_match at tt, 2026-12-24 |
+| 3. The model given each phase's window, each branch's switch resistance and the sampler's charge | 9.987 MHz against 9.945 MHz, +0.42 % | `signoff sim` of filter_impulse at tt, 2026-12-24 |
 
-## Next
+The probe shows that lower gain can move the corner as far as the transistors' but takes the DC gain the other way, so the op-amps' gain alone is not the cause.
 
-Print the summing nodes' common mode and each op-amp's output swing from a whole-filter run, and step each termination on transistors and in the model, to find which coefficient moves.
+## Cause found
+
+The cause was the benches' ADC load, not the model. The one-phase sampler, gated by clk, connected a cleared 1 pF to the output about 0.3 ns before phase 2's branches sampled it, so I5's phase-2 termination and I4's d54 twin sampled an output 18 % short. That raised the DC gain by 5 % and mapped the passband 2 % down. With the ADC's samplers on both phases, each connected by its own phase's s, the transistor filter's DC sum is 0.2995 against the synthesis's 0.3000 and its corner is 9.945 MHz at tt. The note on the ADC's load gives every corner. model_f3db now reads `filter_impulse.f3db_error_pct`, since filter_impulse runs the model beside its transistor impulse.

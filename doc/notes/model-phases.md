@@ -25,12 +25,14 @@ The image bench measures both windows in its edges deck, so they take each sampl
 
 ## Figures
 
-In a `signoff sim` of image at tt with no mismatch, the edges deck read 12.10 ns for phase 1's window and 12.03 ns for phase 2's. The run then stopped at the switch deck, because the image bench's cell list does not hold nsw. The image figure after this change has not been taken yet.
+`signoff sim signoff/sawladder.toml image --corner tt` on 2026-12-24, with clkgen's matched paths and the ADC's samplers on both phases, read windows of 12.06 to 12.08 ns for phase 1 and 12.05 to 12.07 ns for phase 2 over its 30 samples, and sampling-edge skews of -9.4 to +10.0 ps.
 
 | Run | 3 sigma | dBc | Worst sample |
 |---|---|---|---|
 | CI run of 33c72e8, one 11 ns window | 0.000195 | -74.2 | 0.000163 |
-| After, with each phase's window, the switches and the sampler | not run | | |
+| `signoff sim` of image at tt, each phase's window, the switches and the sampler | 0.000195 | -74.2 | 0.000165 (sample 19) |
+
+The image is still set by the twins' mismatch. `signoff sim` of filter_impulse at tt on the same day gave the model 9.987 MHz against the transistors' 9.945 MHz, +0.42 %, where the one-window model had given +0.47 % against the same transistor run.
 
 ## Tests
 
