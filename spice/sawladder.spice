@@ -13,12 +13,12 @@ xladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss 
 * Decouple the common-mode reference
 * Every switch on vcm kicks it at each phase's edges, and the dummies in the ladder take only
 * part of that charge. Eight 40 um MIM squares give about 19 pF in 12800 um2. The NMOS with its
-* gate on vcm adds about 300 pF at tt (9.8 fF/um2 at 0.33 V) and 210 pF at ss_cold (7.0 fF/um2)
-* in 30600 um2 of gate, about 65000 um2 with its diffusion and contacts in 0.5 um fingers. At
-* 200 pF it left vcm's ripple 0.02 mV inside its budget at ff_cold, so it is half as large
-* again. The kit's model is quasi-static, so check the channel by hand. A 20 um finger's channel
-* is about 0.9 kohm at tt and 3.6 kohm at ss_cold, which charges its gate in 8 to 21 ps
-* (R C / 12), short against the 0.2 ns kicks.
+* gate on vcm adds about 200 pF at tt (9.8 fF/um2 at 0.33 V) and 140 pF at ss_cold (7.0 fF/um2)
+* in 20400 um2 of gate, about 43000 um2 with its diffusion and contacts in 0.5 um fingers. Half
+* as much again raised vcm's ripple at tt, ss_hot and ff_cold (the note on vcm's ripple). The
+* kit's model is quasi-static, so check the channel by hand. A 20 um finger's channel is about
+* 0.9 kohm at tt and 3.6 kohm at ss_cold, which charges its gate in 8 to 21 ps (R C / 12),
+* short against the 0.2 ns kicks.
 xdecouple1 vcm vss cap_cmim w=40u l=40u
 xdecouple2 vcm vss cap_cmim w=40u l=40u
 xdecouple3 vcm vss cap_cmim w=40u l=40u
@@ -27,5 +27,5 @@ xdecouple5 vcm vss cap_cmim w=40u l=40u
 xdecouple6 vcm vss cap_cmim w=40u l=40u
 xdecouple7 vcm vss cap_cmim w=40u l=40u
 xdecouple8 vcm vss cap_cmim w=40u l=40u
-xdecouple9 vss vcm vss vss sg13_lv_nmos w=61200u l=0.5u ng=3060 m=1
+xdecouple9 vss vcm vss vss sg13_lv_nmos w=40800u l=0.5u ng=2040 m=1
 .ends sawladder
