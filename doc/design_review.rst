@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below has a failing case worked by hand, the fix taken into the plan, and the test or run that covers it. The state says what that run showed. Figures name the run that made them (``signoff sim`` of one bench at one corner, ``signoff run`` of a whole configuration, or ``make crossings``). The whole-filter figures are from ``signoff run signoff/sawladder.toml`` of 2026-12-23, with the extracted intcore in I3.
+The plan was reviewed before design work started. Each finding below has a failing case worked by hand, the fix taken into the plan, and the test or run that covers it. The state says what that run showed. Figures name the run that made them (``signoff sim`` of one bench at one corner, ``signoff run`` of a whole configuration, or ``make crossings``). The whole-filter figures in R1 to D6 are from ``signoff run signoff/sawladder.toml`` of 2026-12-23 and those in L1 to L7 from ``signoff sim`` runs of 2026-12-24, each with the extracted intcore in I3.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - minor
      - vcm is an input at 0.30 V, decoupled on chip.
      - filter_thd at every corner (rows swing_thd, swing_cm)
-     - open: the 0.6 Vpp tone passes without clipping at tt, ss_hot and ff_cold, but gives -45.8 dBc at ss_cold (swing_thd, -50 dBc), and its output common mode sits 30.8 mV above vcm at ss_hot (swing_cm, 30 mV)
+     - open: with the ADC's samplers on both phases the 0.6 Vpp tone gives -75.1 dBc of THD or better at every corner (swing_thd, ``signoff sim`` of filter_thd, 2026-12-24), but its output common mode sits 38 to 65 mV above the reference against 30 mV (swing_cm, see L2)
    * - R8
      - No reference drove the common-mode refresh.
      - minor
@@ -102,7 +102,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - 0.6 Vpp tone at every corner with gain, THD and CM rows.
      - filter_thd at every corner (rows swing_gain, swing_thd, swing_cm)
-     - open: built at every corner; the gain of the large tone is within 0.073 dB of the small tone's everywhere, THD misses at ss_cold (-45.8 dBc against -50) and the output common mode at ss_hot (30.8 mV against 30), both in signoff/pending
+     - open: built at every corner; the gain of the large tone is within 0.004 dB of the small tone's and the THD -75.1 dBc or better everywhere, and the output common mode misses against the reference at every corner, in signoff/pending (``signoff sim`` of filter_thd, 2026-12-24)
    * - S2
      - The noise estimate omits op-amp noise folded by sampling.
      - serious

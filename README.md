@@ -33,79 +33,77 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sawladder.toml` of 2026-12-23, and the core's own rows from `signoff run signoff/intcore.toml` of the same day. Every whole-filter bench (filter_impulse, filter_thd, ladder_settling) simulates the drawn core of I3 as Magic extracted it, with its wiring capacitance, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. The block benches (opamp_loop, opamp_rails, bias_startup, clkgen_edges, switch_time, filter_noise, twin_ratio, clock_skew) simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure. That run ended in SIGNOFF FAIL, because the pending list it read still held rows of an earlier state of the design, and its planted fault could not start for the same reason. The rows below are as it judged them, and `signoff/pending` now lists every row that failed in it.
+Every figure below comes from `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
-Five changes came after that run, and `.ci/run` on a clean clone of commit dd3fe08 on 2026-12-23 ran both configurations again with them. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. The rows that moved by more than 0.01 in their unit now give its figures, and the other rows moved by 0.01 or less. The whole-filter benches now simulate the core's own extracted netlist, `layout/extract.tcl`, with its parallel fingers merged and the same capacitance. filter_thd steps at up to 200 ps and reads its small tone over one period. clkgen_edges loads each phase with the filter's switch gates and 1 pF of wire in place of a 3 pF MIM. opamp_loop and core_loop wrap each loop's phase into one turn, which puts the worst differential margin of the 30 opamp_loop samples at 64.3 deg in place of 65.99 deg. The notes on merged fingers, on CI's run time, on the clock's switch load and on the mismatch samples' operating point give each change's figures on its own bench.
-
-The Source column says what the bench simulates: "filter, I3 extracted" for the whole filter with the drawn core, "schematic" for a block bench, "extracted" for the core alone.
+The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_tt, -3 dB frequency at tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.818 |  |  |  | met |
-| f3db, -3 dB frequency | 9.8 to 10.2 MHz | filter, I3 extracted | 9.818 | 9.869 | 9.802 | 9.817 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 50.11 | 36.07 | 35.99 | 51.98 | met |
-| ripple to 0.9 fc | 0.5 dB or less | filter, I3 extracted | 0.474 | 0.284 | 0.508 | 0.568 | missed at ss_cold and ff_cold |
-| atten_1p3fc (stretch) | 36 dB or more | filter, I3 extracted | 38.79 | 33.11 | 32.82 | 43.97 | missed at ss_hot and ss_cold, gates nothing |
-| thd at 0.6 Vpp and fc/3 | -55 dBc or better | filter, I3 extracted | -58.50 |  |  |  | met |
-| power with a full-scale tone | 30 mW or less | filter, I3 extracted | 17.98 |  |  |  | met |
-| snr, estimate from .noise and kT/C | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
-| loop_dm, worst integrator | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
-| loop_cm, worst integrator | 45 deg or more | schematic | 93.60 | 84.43 | 81.14 | 94.23 | met |
-| startup, bias to 1 % | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
+| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.62 | 35.05 | 35.09 | 51.46 | met |
+| ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
+| power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
+| snr | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
+| loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
+| loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
+| startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.421 | -0.583 | 0.800 | 0.324 | met |
 
-The project adds its own rows beside the specification's.
-
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|---|
-| swing_gain, 0.6 Vpp tone against 0.06 Vpp | within 0.1 dB | filter, I3 extracted | -0.017 | -0.034 | -0.073 | -0.007 | met |
-| swing_thd, 0.6 Vpp tone at fc/3 | -50 dBc or better | filter, I3 extracted | -58.50 | -51.50 | -45.88 | -67.26 | missed at ss_cold |
-| swing_cm, output common mode with the tone | within 30 mV of vcm | filter, I3 extracted | 22.5 | 30.8 | 26.6 | 23.5 | missed at ss_hot |
-| stopband_floor, least attenuation from 1.25 fc to 40 MHz | 30 dB or more | filter, I3 extracted | 36.28 | 31.92 | 31.73 | 39.53 | met |
-| coupled_settling, I4 at 11 ns into a held phase | 0.1 % or less | filter, I3 extracted |  | 6.51 |  |  | missed |
-| clock_window, settling window at 47 % duty | 11 ns or more | schematic | 11.34 | 11.11 | 11.13 | 11.47 | met |
-| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
-| rails_start, output common mode after either rail | 50 mV or less from vcm | schematic | 28.8 | 36.0 | 41.0 | 23.4 | met |
-| switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
-| bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-
-The model, the image and the sequencer's rows are new since then. `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23 ran both configurations with them, and every figure in this section comes from that run. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every row that both CI runs judged gave the same figure in both, and its three planted faults were each caught.
+The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| image at 40 MHz - fin, 0.6 Vpp at fc/3, 3 sigma of 30 samples | 0.003162 or less (-50 dBc) | model, twins and skew from transistors | 0.000195 (-74.2 dBc) |  |  |  | met |
-| image_worst, worst of the 30 samples (stretch) | 0.003162 or less | model, twins and skew from transistors | 0.000163 (-75.7 dBc, sample 19) |  |  |  | met, gates nothing |
-| model_f3db, model against transistors, % | within 1 % | model and filter, I3 extracted | +1.78 | +0.14 | +1.97 | +1.75 | missed at tt, ss_cold and ff_cold |
-| model_thd, model's THD against the transistors' at tt, dB | within 3 dB | model and filter, I3 extracted | -32.74 |  |  |  | missed |
-| ctrl_failures, self-checking bench | 0 | RTL |  0 |  |  |  | met |
-| ctrl_reset, outputs unknown after reset | 0 | RTL | 0 |  |  |  | met |
-| ctrl_setup, worst setup slack, slow and fast with 5 % derate | 0 ns or more | routed kit cells | 3.975 |  |  |  | met |
-| ctrl_hold, worst hold slack | 0 ns or more | routed kit cells | 0.122 |  |  |  | met |
-| ctrl_route, routing violations | 0 | routed kit cells | 0 |  |  |  | met |
+| swing_gain | within 0.1 dB | filter, I3 extracted | 0.0003 | -0.0004 | -0.0032 | 0.0005 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -85.76 | -75.05 | -76.99 | -86.01 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.77 | 64.75 | 53.18 | 38.49 | missed |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.07 | -79.67 | -87.87 | -102.1 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
+| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
+| clock_window | 11 ns or more | schematic | 11.30 | 11.05 | 11.07 | 11.44 | met |
+| clock_clear_gap | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
+| rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
+| switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
+| bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.528 |  |  |  | missed |
+| image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
+| ctrl_failures | 0 | RTL | 0 |  |  |  | met |
+| ctrl_reset | 0 | RTL | 0 |  |  |  | met |
+| ctrl_setup | 0 ns or more | routed kit cells | 3.975 |  |  |  | met |
+| ctrl_hold | 0 ns or more | routed kit cells | 0.122 |  |  |  | met |
+| ctrl_route | 0 | routed kit cells | 0 |  |  |  | met |
 
-The model reads 9.992 MHz at tt against the transistors' 9.818 MHz in the same command, and -91.2 dBc of THD against their -58.5 dBc. The notes on the model's corner and on its distortion say what the model leaves out. filter_thd's records also hold a linear image of -53 dBc with no mismatch, which the model does not hold. The note on the image with no mismatch gives its figures, and `signoff/pending` lists it.
+filter_thd's line at 40 MHz less the tone (image_no_mismatch) holds the transistor filter's image with no mismatch, so that a response that differs between the phases shows. image_agreement reads the model's image against it, each read no lower than -80 dBc. The notes on the ADC's load, on vcm's ripple and DC shift, and on the model's corner and distortion give the runs behind these rows.
 
 ### Mismatch
 
-Each mismatch row runs 30 samples at tt with fixed seeds, the kit's mismatch models on every transistor and capacitor of the bench.
+Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch models on every transistor and capacitor of the bench. Each image sample measures every twin pair, the sampling-edge skew and both phases' windows in one deck with its draw, and characterises the five op-amps, before the model runs.
 
 | Row | Limit | Figure over 30 samples | State |
 |---|---|---|---|
-| loop_dm_mismatch, worst integrator | 60 deg or more | 64.33 deg (sample 26) | met |
-| loop_cm_mismatch, worst integrator | 45 deg or more | 92.80 deg (sample 23) | met |
-| output_cm_mismatch, furthest integrator | within 30 mV of vcm | 51.1 mV (sample 24) | missed |
-| clock_skew, p1 against p2 sampling edge, sigma | 10 ps or less | 5.92 ps, mean -35.0 ps | met |
-| twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (input branch, n side) | met |
+| loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
+| loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
+| output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
+| clock_skew, sigma | 10 ps or less | 5.778 ps | met |
+| clock_skew_mean | within 10 ps | -2.581 ps | met |
+| twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### The drawn core alone
 
 `signoff run signoff/intcore.toml` ends in SIGNOFF PASS. DRC shows no error, LVS matches the drawn core against the schematic that instantiates the opamp and cmfb cells, and the planted fault (one unit of the array on the wrong net) is caught by LVS. The rows below are from the extracted core at every corner.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| core_loop, differential margin in transfer | 60 deg or more | 64.95 | 65.15 | 67.57 | 63.80 | met |
-| core_loop_cm1, first-stage common-mode margin | 45 deg or more | 93.02 | 80.79 | 77.96 | 94.22 | met |
-| core_loop_cm2, output common-mode margin | 45 deg or more | 117.53 | 98.55 | 96.44 | 120.53 | met |
-| core_loop_reset, differential margin with the reset switch | 60 deg or more | 64.90 | 65.12 | 67.52 | 63.73 | met |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| core_loop | 60 deg or more | extracted | 64.96 | 65.16 | 67.58 | 63.81 | met |
+| core_loop_cm1 | 45 deg or more | extracted | 93.02 | 80.79 | 77.95 | 94.22 | met |
+| core_loop_cm2 | 45 deg or more | extracted | 117.5 | 98.55 | 96.44 | 120.5 | met |
+| core_loop_reset | 60 deg or more | extracted | 64.90 | 65.12 | 67.53 | 63.73 | met |
 
 The core is 657 um by 176 um, 0.115 mm2.
 
@@ -117,7 +115,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## The model
 
-`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, the five op-amps settle together through the bridging capacitors within the 11 ns window, and each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`) and, for the image, from every twin pair and the sampling-edge skew with the sample's mismatch. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The notes on the model's corner and on its distortion say where it and the transistors still part.
+`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
 
 ## Crossings
 
@@ -125,27 +123,26 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at.
+The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
 
-The whole `.ci/run` took 73.8 minutes on 8 cores, of which the specification's rows took 60.3 minutes and the three planted faults 12.2. That is inside the two hours that CI allows and well over the 30 minutes that it aims at. The same benches ran about half as long as in the CI run of dd3fe08, which took 80.6 minutes with fewer benches, so the machine's speed varies between runs. filter_thd is the longest single run. The note on CI's run time gives the fixes so far, and `signoff/pending` lists the rest under run_time.
+The whole `.ci/run` took 105.4 minutes on 8 cores, of which the specification's rows took 84.9 minutes and the three planted faults 17.0. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. The whole-filter transients ran about twice as long as in the CI run of 33c72e8 (filter_thd 60 to 68 minutes a corner against 33 to 37), since the ADC's samplers on both phases and vcm's dummy switches and decoupling came in. Which of them costs the time was not measured. The note on CI's run time gives the fixes so far, and `signoff/pending` lists the rest under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| filter_thd | 35.2 | 33.3 | 37.4 | 34.4 |
-| model_match | 22.1 | 22.3 | 24.1 | 21.5 |
-| filter_impulse | 19.9 | 19.7 | 23.3 | 21.4 |
-| image | 22.4 |  |  |  |
-| clock_skew | 9.6 |  |  |  |
-| opamp_loop | 4.6 | 0.2 | 0.7 | 0.1 |
-| ladder_settling |  | 2.8 |  |  |
-| ctrl_flow | 1.3 |  |  |  |
-| opamp_rails | 0.7 | 0.7 | 0.6 | 0.7 |
-| clkgen_edges | 0.4 | 0.4 | 0.4 | 0.4 |
 | bias_startup | 0.2 | 0.2 | 0.2 | 0.2 |
-| twin_ratio | 0.1 |  |  |  |
-| filter_noise | under 0.1 | 0.1 | 0.1 | under 0.1 |
-| ctrl_bench | under 0.1 |  |  |  |
-| switch_time |  | under 0.1 | under 0.1 |  |
+| clkgen_edges | 0.6 | 0.6 | 0.6 | 0.6 |
+| clock_skew | 18.7 |  |  |  |
+| ctrl_bench | 0.0 |  |  |  |
+| ctrl_flow | 1.1 |  |  |  |
+| filter_impulse | 40.4 | 37.8 | 41.2 | 41.5 |
+| filter_noise | 0.1 | 0.1 | 0.1 | 0.1 |
+| filter_thd | 68.1 | 60.4 | 68.1 | 67.3 |
+| image | 47.2 |  |  |  |
+| ladder_settling |  | 6.3 |  |  |
+| opamp_loop | 6.7 | 0.2 | 0.8 | 0.2 |
+| opamp_rails | 0.8 | 0.8 | 0.8 | 1.0 |
+| switch_time |  | 0.0 | 0.0 |  |
+| twin_ratio | 0.2 |  |  |  |
 
 ## Files
 
@@ -158,7 +155,7 @@ The whole `.ci/run` took 73.8 minutes on 8 cores, of which the specification's r
 | `flow/` | the sequencer's place and route through the kit's stock OpenROAD flow |
 | `model/` | the filter's real-number SystemVerilog model, its parameter file and its runner |
 | `sweep/` | the configuration that `make sweep` runs the model's corner sweep with |
-| `benches/` | the benches that `signoff` runs |
+| `benches/` | the benches that `signoff` runs, and the characterisation and whole-filter procedures that the model benches share |
 | `measure/` | the response, distortion and noise measurements the benches use |
 | `crossings/` | the crossings script that `make crossings` runs |
 | `scripts/` | the tables of results and run times in this page, and the sweep's page |

@@ -11,7 +11,7 @@ The filter is double-sampled. Each integrator has two sets of capacitors that ta
 | vinp, vinn | in | differential input at 0.30 V common mode, 0.6 Vpp differential full scale |
 | voutp, voutn | out | differential output around vcm, drives the ADC's samplers (two 1 pF per side in every bench, one for each phase) |
 | s1, s2 | out | the ADC's sampling phases, buffered copies of the filter's delayed phases p1d and p2d |
-| vcm | in | 0.30 V common-mode reference from the ADC, decoupled on chip by about 19 pF of MIM and about 300 pF of NMOS gate |
+| vcm | in | 0.30 V common-mode reference from the ADC, decoupled on chip by about 19 pF of MIM and about 200 pF of NMOS gate |
 | clk | in | 40 MHz clock, 47 to 53 % duty, high is phase 1 |
 | en | in | enables the bias and starts the start-up sequence, low clears it at once |
 | rst_n | in | system reset, asserted asynchronously and released on a clock edge |
@@ -82,113 +82,100 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each figure names the run that made it.
+Each figure comes from `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
-| Run | What it is |
-|---|---|
-| CI | `.ci/run` on a clean clone of commit 33c72e8 on 2026-12-23, which ran `signoff run` on both configurations. Every row that the earlier CI run of dd3fe08 also judged gave the same figure in both. |
+The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
-The Source column says what was simulated. "Schematic, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "Schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
+### The specification's rows
 
-### Filter
-
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Run | State |
-|---|---|---|---|---|---|---|---|---|
-| function_tt, -3 dB frequency at tt | 9.8 to 10.2 MHz | schematic, I3 extracted | 9.818 |  |  |  | CI | met |
-| f3db, -3 dB frequency | 9.8 to 10.2 MHz | schematic, I3 extracted | 9.818 | 9.869 | 9.802 | 9.817 | CI | met |
-| atten_1p25fc, attenuation at 1.25 fc | 30 dB or more | schematic, I3 extracted | 50.11 | 36.07 | 35.99 | 51.98 | CI | met |
-| ripple, passband ripple to 0.9 fc | 0.5 dB or less | schematic, I3 extracted | 0.474 | 0.284 | 0.508 | 0.568 | CI | unmet at ss_cold and ff_cold |
-| atten_1p3fc, attenuation at 1.3 fc (stretch) | 36 dB or more | schematic, I3 extracted | 38.79 | 33.11 | 32.82 | 43.97 | CI | unmet at ss_hot and ss_cold, gates nothing |
-| stopband_floor, least attenuation from 1.25 fc to 40 MHz | 30 dB or more | schematic, I3 extracted | 36.28 | 31.92 | 31.73 | 39.53 | CI | met |
-| thd, 0.6 Vpp at fc/3 | -55 dBc or better | schematic, I3 extracted | -58.50 |  |  |  | CI | met |
-| swing_thd, 0.6 Vpp at fc/3 | -50 dBc or better | schematic, I3 extracted | -58.50 | -51.50 | -45.88 | -67.26 | CI | unmet at ss_cold |
-| swing_gain, 0.6 Vpp tone against 0.06 Vpp, dB | -0.1 to 0.1 dB | schematic, I3 extracted | -0.017 | -0.034 | -0.073 | -0.007 | CI | met |
-| swing_cm, output common mode against vcm, mV | -30 to 30 mV | schematic, I3 extracted | 22.5 | 30.8 | 26.6 | 23.5 | CI | unmet at ss_hot |
-| power, with a full-scale tone | 30 mW or less | schematic, I3 extracted | 17.98 |  |  |  | CI | met |
-| coupled_settling, I4 at 11 ns into a held phase | 0.1 % or less | schematic, I3 extracted |  | 6.51 |  |  | CI | unmet |
-| snr, in band at 0.6 Vpp, estimate from .noise and kT/C | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | CI | met |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
+| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.62 | 35.05 | 35.09 | 51.46 | met |
+| ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
+| power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
+| snr | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
+| loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
+| loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
+| startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.421 | -0.583 | 0.800 | 0.324 | met |
 
 ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains.
 
-### Blocks
+### The project's rows
 
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Run | State |
-|---|---|---|---|---|---|---|---|---|
-| loop_dm, differential margin, worst integrator | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | CI | met |
-| loop_cm, common-mode margin, worst integrator | 45 deg or more | schematic | 93.60 | 84.43 | 81.14 | 94.23 | CI | met |
-| startup, bias to 1 % | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | CI | met |
-| bias_settle, bias within 1 % of a started copy | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | CI | met |
-| rails_start, output common mode after either rail | 50 mV or less from vcm | schematic | 28.8 | 36.0 | 41.0 | 23.4 | CI | met |
-| clock_window, settling window at 47 % duty | 11 ns or more | schematic | 11.34 | 11.11 | 11.13 | 11.47 | CI | met |
-| clock_clear_gap, delayed phase clear of the other early phase | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | CI | met |
-| switch_time_constant, largest branch | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | CI | met |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| swing_gain | within 0.1 dB | filter, I3 extracted | 0.0003 | -0.0004 | -0.0032 | 0.0005 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -85.76 | -75.05 | -76.99 | -86.01 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.77 | 64.75 | 53.18 | 38.49 | missed |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.07 | -79.67 | -87.87 | -102.1 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
+| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
+| clock_window | 11 ns or more | schematic | 11.30 | 11.05 | 11.07 | 11.44 | met |
+| clock_clear_gap | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
+| rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
+| switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
+| bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.528 |  |  |  | missed |
+| image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
+| ctrl_failures | 0 | RTL | 0 |  |  |  | met |
+| ctrl_reset | 0 | RTL | 0 |  |  |  | met |
+| ctrl_setup | 0 ns or more | routed kit cells | 3.975 |  |  |  | met |
+| ctrl_hold | 0 ns or more | routed kit cells | 0.122 |  |  |  | met |
+| ctrl_route | 0 | routed kit cells | 0 |  |  |  | met |
 
 ### Mismatch
 
 These rows run 30 samples at tt with fixed seeds and the kit's mismatch models on every transistor and capacitor of the bench.
 
-| Row | Limit | Source | Figure over 30 samples | Run | State |
-|---|---|---|---|---|---|
-| loop_dm_mismatch, worst integrator | 60 deg or more | schematic | 64.33 deg (sample 26) | CI | met |
-| loop_cm_mismatch, worst integrator | 45 deg or more | schematic | 92.80 deg (sample 23) | CI | met |
-| output_cm_mismatch, furthest integrator | -30 to 30 mV from vcm | schematic | 51.1 mV (sample 24) | CI | unmet |
-| clock_skew, p1 against p2 sampling edge, sigma | 10 ps or less | schematic | 5.92 ps, mean -35.0 ps | CI | met |
-| twin_in_p to twin_e45_n, 22 twin pairs, sigma of each | 0.11 % or less | schematic | 0.097 % at worst (twin_in_n) | CI | met by every pair |
-| image, at 40 MHz minus fin, mean plus 3 sigma as amplitude ratio | 0.003162 or less (-50 dBc) | model, twins and skew from schematic benches | 0.000195 (-74.2 dBc) | CI | met |
-| image_worst, worst of the 30 samples (stretch) | 0.003162 or less | model, twins and skew from schematic benches | 0.000163 (-75.7 dBc, sample 19) | CI | met, gates nothing |
-
-### Model against transistors
-
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Run | State |
-|---|---|---|---|---|---|---|---|---|
-| model_f3db, model's -3 dB frequency against the transistors' | -1 to 1 % | model against schematic, I3 extracted | +1.78 | +0.14 | +1.97 | +1.75 | CI | unmet at tt, ss_cold and ff_cold |
-| model_thd, model's distortion against the transistors' | -3 to 3 dB | model against schematic, I3 extracted | -32.7 (-91.2 against -58.5 dBc) |  |  |  | CI | unmet |
-
-### Sequencer
-
-The sequencer's rows do not depend on a corner. The flow times its own slow and fast corners with a 5 % derate.
-
-| Row | Limit | Source | Figure | Run | State |
-|---|---|---|---|---|---|
-| ctrl_failures, self-checking bench failures | 0 | RTL in Icarus | 0 | CI | met |
-| ctrl_reset, outputs unknown after reset from unknown flops | 0 | RTL in Icarus | 0 | CI | met |
-| ctrl_setup, worst setup slack | 0 ns or more | routed layout, kit's OpenROAD flow | 3.97457 ns | CI | met |
-| ctrl_hold, worst hold slack | 0 ns or more | routed layout, kit's OpenROAD flow | 0.122193 ns | CI | met |
-| ctrl_route, routing violations | 0 | routed layout, kit's OpenROAD flow | 0 | CI | met |
+| Row | Limit | Figure over 30 samples | State |
+|---|---|---|---|
+| loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
+| loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
+| output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
+| clock_skew, sigma | 10 ps or less | 5.778 ps | met |
+| clock_skew_mean | within 10 ps | -2.581 ps | met |
+| twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### Drawn core
 
 I3's op-amp, its cmfb and its integrating array are drawn as one cell. DRC shows no error, LVS matches it against its schematic, and the rows below come from its extracted netlist alone.
 
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Run | State |
-|---|---|---|---|---|---|---|---|---|
-| core_loop, differential margin in transfer | 60 deg or more | extracted | 64.95 | 65.15 | 67.57 | 63.80 | CI | met |
-| core_loop_cm1, first-stage common-mode margin | 45 deg or more | extracted | 93.02 | 80.79 | 77.96 | 94.22 | CI | met |
-| core_loop_cm2, output common-mode margin | 45 deg or more | extracted | 117.53 | 98.55 | 96.44 | 120.53 | CI | met |
-| core_loop_reset, differential margin with the reset switch | 60 deg or more | extracted | 64.90 | 65.12 | 67.52 | 63.73 | CI | met |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| core_loop | 60 deg or more | extracted | 64.96 | 65.16 | 67.58 | 63.81 | met |
+| core_loop_cm1 | 45 deg or more | extracted | 93.02 | 80.79 | 77.95 | 94.22 | met |
+| core_loop_cm2 | 45 deg or more | extracted | 117.5 | 98.55 | 96.44 | 120.5 | met |
+| core_loop_reset | 60 deg or more | extracted | 64.90 | 65.12 | 67.53 | 63.73 | met |
 
 ### Unmet rows
 
-Eight rows miss their limits. The pending list that CI prints keeps the seven binding ones with their figures, and the stretch row is printed and gates nothing.
+The pending list that CI prints keeps every binding row that misses, with its figure, and the stretch row at 1.3 fc is printed and gates nothing.
 
-- ripple is 0.508 dB at ss_cold and 0.568 dB at ff_cold against 0.5 dB. Three attempts did not find the cause.
-- coupled_settling is 6.51 % at ss_hot against 0.1 %. The loops cross at 68 MHz, not at the 190 MHz that the settling budget needs.
-- output_cm_mismatch is 51.1 mV in its worst sample against 30 mV, and swing_cm is 30.8 mV at ss_hot. The op-amp's replicas do not hold the drivers' drain voltages, and that fix is not yet made.
-- swing_thd is -45.88 dBc at ss_cold against -50 dBc. The distortion is not yet traced to a block.
-- model_f3db is +1.78 % at tt, +1.97 % at ss_cold and +1.75 % at ff_cold against 1 %. The model's response lies about 2 % above the transistors' in frequency, with less DC gain and less ripple, and the cause is not found.
-- model_thd is 32.7 dB apart at tt against 3 dB. The op-amps' static transfer and slew do not make the filter's distortion, and the mechanism that does is not in the model yet.
-- atten_1p3fc, a stretch row, is 33.11 dB at ss_hot and 32.82 dB at ss_cold against 36 dB. It gates nothing.
+- swing_cm and vcm_shift miss at every corner. The op-amps hold their outputs about 25 to 30 mV above vcm, and the switched branches then carry charge into the reference, which lifts vcm by 4 to 27 mV. Both wait for the op-amp's output common mode to be brought to vcm.
+- output_cm_mismatch is 51.1 mV in its worst sample against 30 mV, for the same offset and because copies made with m share one mismatch draw.
+- coupled_settling misses at ss_hot. The loops cross near 68 MHz there, not at the 190 MHz that the settling budget needs.
+- model_thd is 6.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -85 dBc, is not in the model.
+- atten_1p3fc, a stretch row, misses at ss_hot and ss_cold, where the op-amps move the stopband's notches.
 
-The image row is met on the model, but filter_thd's records on transistors hold a linear image of -53 dBc with no mismatch, which the model does not hold, so the image's margin rests on a model that misses it. Beyond the four corners, the whole filter was not run at its crossings, and ladder_settling misses coupled_settling at every corner crossing.
+vcm's ripple meets its 10 mV at every corner, with 0.02 mV to spare at ff_cold. Beyond the four corners, the whole filter was not run at its crossings, and ladder_settling misses coupled_settling at every corner crossing.
 
 ## Plots
 
-`make plots` drew both plots with `tclsh doc/plots.tcl build/signoff/sawladder/spec` from the CI run. The response at each corner comes from filter_impulse on transistors (schematic, I3 extracted), and the model's beside it from model_match at the same corner.
+`make plots` drew both plots with `tclsh doc/plots.tcl build/signoff/sawladder/spec` from the CI run. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
 
-The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain.
+The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain. The transistors' stopband notches lie below the model's and fill in at the slow corners, where the op-amps are slowest. The note on the ADC's load gives their frequencies.
 
 ![Magnitude response against DC](response.png)
 
-The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The third harmonic at 10 MHz reads -58.5 dBc. The bin at 36.67 MHz reads -53.0 dBc. At fc/3 the 11th and 13th harmonics fold onto it too, but filter_thd's small tone, a tenth of full scale, reads -53.7 dBc there, so the line is a linear image. It comes with no mismatch, and the model does not hold it. The note on the image with no mismatch gives its figures.
+The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The THD is -85.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -95.1 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
 
 ![Output spectrum of the full-scale tone at tt](spectrum.png)

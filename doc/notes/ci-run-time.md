@@ -38,3 +38,7 @@ Four changes went in, each measured on its own bench at tt.
 | filter_thd's maximum step is 200 ps | two copies of filter_thd at tt, run side by side | 60 minutes for the full-scale tone at 100 ps | 52 minutes, THD -58.528 against -58.523 dBc, output common mode 22.512 against 22.525 mV |
 
 The copy with both filter_thd changes took 86.6 CPU minutes at tt with the per-finger core, against 112.8 before. The whole filter with the merged core was not timed. One sign-off run of the whole filter still takes well over the 30 minutes that CI aims at, so `signoff/pending` keeps run_time.
+
+## After the ADC's load on both phases
+
+The `.ci/run` of 1e4fcd7 on 2026-12-24 took 105.4 minutes on 8 cores, 84.9 of them for the specification's rows. filter_thd ran 60 to 68 minutes a corner and filter_impulse 38 to 42, about twice as long as in the run of 33c72e8, although model_match, which ran the whole filter's impulse and tone a second time, is gone. The same netlists took as long in `signoff sim` runs of one bench at a time on a busy machine. Three things changed in the whole filter between the two runs: a second sampler per side switching on the other phase, vcm's dummy switches with their inverters, and the 40800 um NMOS that decouples vcm. Which of them costs the time was not measured, and each is a short `signoff sim` of filter_impulse at tt with one of them taken out of a scratch copy.

@@ -15,7 +15,7 @@ The synthesis's H(z) gives a DC sum of 0.3000 for the 0.3 V impulse, 10.00 MHz, 
 | Corner | DC sum | -3 dB | Ripple | First notch | Second notch |
 |---|---|---|---|---|---|
 | tt, before | 0.3152 | 9.818 MHz | 0.474 dB | 12.4 MHz | 18.2 MHz, 47 dB |
-| tt, after | 0.2995 | 9.945 MHz | 0.237 dB | 12.39 MHz, 79.8 dB | 18.20 MHz, 46.9 dB |
+| tt, after | 0.2995 | 9.945 MHz | 0.240 dB | 12.37 MHz, 76.5 dB | 18.23 MHz, 46.1 dB |
 | ss_hot, before | | 9.869 MHz | 0.284 dB | | |
 | ss_hot, after | 0.3000 | 9.971 MHz | 0.404 dB | 12.25 MHz, 36.3 dB | 21.02 MHz, 43.4 dB |
 | ss_cold, before | | 9.802 MHz | 0.508 dB | | |

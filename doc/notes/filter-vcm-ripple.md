@@ -53,7 +53,7 @@ The dummies and the decoupling also lower vcm's DC shift, because the switches' 
 
 | Decoupling | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 200 pF of NMOS, kept | 8.07 mV (short deck) | 7.95 mV | 7.26 mV | 9.98 mV |
+| 200 pF of NMOS, kept | 8.59 mV | 7.95 mV | 7.26 mV | 9.98 mV |
 | 300 pF of NMOS, not kept | 10.13 mV | 11.28 mV | 6.33 mV | 11.02 mV |
 
-The 200 pF figures at ss_hot, ss_cold and ff_cold are from runs made before the `signoff sim` at tt, on the same netlists. Half as much decoupling again made the ripple larger at three corners, so the ripple left over the whole record is not the fast kick that more capacitance damps. What it is was not traced. The row on vcm's ripple is met with 0.02 mV to spare at ff_cold, which is too little for a design to rest on. The dip of about 5 mV at the opening edge remains at every corner, where the dummies close one inverter's delay after the switches open. Dummies driven from clkgen's predrive, one stage earlier, or as wide as the switches (0.9 mV more margin at ff_cold in a short run) are the next trials.
+The 200 pF figures at ss_hot, ss_cold and ff_cold are from runs made before the 300 pF trial, and the one at tt from a run after it, all on the same netlists. Half as much decoupling again made the ripple larger at three corners, so the ripple left over the whole record is not the fast kick that more capacitance damps. What it is was not traced. The row on vcm's ripple is met with 0.02 mV to spare at ff_cold, which is too little for a design to rest on. The dip of about 5 mV at the opening edge remains at every corner, where the dummies close one inverter's delay after the switches open. Dummies driven from clkgen's predrive, one stage earlier, or as wide as the switches (0.9 mV more margin at ff_cold in a short run) are the next trials.

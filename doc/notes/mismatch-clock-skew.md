@@ -21,3 +21,7 @@ You get these figures from `signoff sim work/CONFIG.toml clock_skew --corner tt 
 | delayed_skew_ps | -35.30 ps | 6.55 ps | -47.63 ps |
 
 The sigma holds the plan's 10 ps. With no seed the skew is -34.1 ps. This systematic part comes from the paths, not mismatch. p1 falls 0.375 ns after the clock's falling edge through six stages, and p2 falls 0.34 ns after its rising edge through five. The plan budgets skew as a sigma only. As an estimate, 35 ps of fixed skew would put an image of pi fin dt at 40 MHz - fin, -69 dBc at fc/3 and -59 dBc at 10 MHz, against the -50 dBc row.
+
+## Matched paths
+
+clkgen now splits clk through one inverter, then inverts it again for p1 and passes it through an always-on pass gate of equal delay for p2 (the note on clkgen's matched paths). `signoff sim signoff/sawladder.toml clock_skew --corner tt` on 2026-12-24 gave a mean of -2.58 ps and a sigma of 5.78 ps over the same 30 seeds, and the row clock_skew_mean holds the mean within 10 ps.

@@ -20,4 +20,4 @@ The second attempt found the transistors' main distortion. The ADC's one-phase s
 
 ## State
 
-The model and the transistors remain 6.4 dB apart, against 3 dB. The transistors' remaining distortion is at -85 dBc, where the switches' signal-dependent resistance, the sampler's charge at a varying output and the op-amps' dynamic error within the window are each of about the right size, and the model holds none of them as a nonlinearity. model_thd stays in `signoff/pending` with its figure after these three attempts.
+The `.ci/run` of 2026-12-24, with vcm's dummy switches and decoupling in the filter, gave the transistors -85.8 dBc and the model -91.3 dBc, 5.5 dB apart, against 3 dB. The transistors' remaining distortion is at -85 dBc, where the switches' signal-dependent resistance, the sampler's charge at a varying output and the op-amps' dynamic error within the window are each of about the right size, and the model holds none of them as a nonlinearity. model_thd stays in `signoff/pending` with its figure after these three attempts.
