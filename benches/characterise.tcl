@@ -136,10 +136,7 @@ proc characterise::edges {setup} {
             }
         }
     }
-    puts $channel "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
-    puts $channel "tran 2p 130n 0 2p"
-    puts $channel "meas tran supply avg v(vdd) from=50n to=100n"
-    puts $channel "let middle = 0.5*supply"
+    puts $channel [clock_lines]
     puts $channel "meas tran p1_fall when v(p1)=\$&middle fall=1 td=75n"
     puts $channel "let after = p1_fall"
     puts $channel "meas tran p2_fall when v(p2)=\$&middle fall=1 td=\$&after"
@@ -186,6 +183,18 @@ proc characterise::read_edges {output} {
         }
     }
     return $values
+}
+
+# Clock transient
+# Control lines that run clock_skew's clock generator for 130 ns and set middle to half the
+# supply, for the edge and window measures that follow them.
+proc characterise::clock_lines {} {
+    join {
+        "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
+        "tran 2p 130n 0 2p"
+        "meas tran supply avg v(vdd) from=50n to=100n"
+        "let middle = 0.5*supply"
+    } \n
 }
 
 # Window measures
@@ -310,10 +319,7 @@ proc characterise::phases {setup {windows {}}} {
     puts $channel "echo \"switch \$&r\""
     puts $channel "echo \"sampler \$&c\""
     if {$windows eq {}} {
-        puts $channel "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
-        puts $channel "tran 2p 130n 0 2p"
-        puts $channel "meas tran supply avg v(vdd) from=50n to=100n"
-        puts $channel "let middle = 0.5*supply"
+        puts $channel [clock_lines]
         puts $channel [window_lines]
     }
     puts $channel ".endc"

@@ -18,10 +18,7 @@ proc whole::deck {setup name source} {
     set channel [open [file join $characterise::root benches $source] r]
     set lines [split [read $channel] \n]
     close $channel
-    set channel [open [file join [dict get $setup folder] $name.sp] w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include [dict get $setup header]"
-    puts $channel ".include [dict get $setup netlist]"
+    set channel [characterise::open_deck $setup $name [lindex $lines 0]]
     puts $channel ".include $kit_cells"
     puts $channel [string map [list {$ROOT} $characterise::root] [join [lrange $lines 1 end] \n]]
     close $channel

@@ -219,7 +219,7 @@ proc spectrum::notches {samples rate low high {count 2}} {
             }
             lappend sides $highest
         }
-        lappend minima [list $k [expr {min(0.0 + [lindex $sides 0], [lindex $sides 1]) - $gain}]]
+        lappend minima [list $k [expr {min([lindex $sides 0], [lindex $sides 1]) - $gain}]]
     }
     if {[llength $minima] < $count} {
         error "the band from $low to $high Hz holds [llength $minima] notches, not $count"
