@@ -17,3 +17,7 @@ The step travels vin, I1, I3 (bridging capacitor), I5 (bridging capacitor) and I
 | The same switches, op-amp second stage at 65 units per side and a 0.61 pF Miller capacitor, crossing 87 MHz (not kept, see the op-amp's note) | 3.34 % |
 
 The first figure is from the last sign-off run. The second and third are from `signoff sim` of ladder_settling at ss_hot, the third on a scratch copy of the op-amp's netlist. All are on the schematics. The schematic holds the second row, so the row coupled_settling stays pending at 6.27 %. It needs the op-amp's loop near its 190 MHz budget (see the op-amp's note on its loop unity-gain frequency).
+
+## After the matched clock and vcm's dummies
+
+The `.ci/run` of 1e4fcd7 on 2026-12-24 gave 8.16 % at ss_hot, against 6.51 % in the CI run of 33c72e8. Two changes in that span reach this bench: clkgen's matched paths, which shortened the ss_hot window at 47 % duty from 11.11 to 11.05 ns, and the dummy switches with their inverters on vcm and on every phase. Which of them costs the settling was not measured. The cause of the miss itself is unchanged: the loops cross near 68 MHz at ss_hot, and the op-amp's redesign is where it closes.
