@@ -10,6 +10,12 @@ Rclk clksource clk 50
 * generator
 Xclkgen clk p1 p1d p2 p2d s1 s2 vdd vss clkgen
 
+* vcm's dummy switches
+* The ladder's vcm compensation hangs its inverters on all four phases, so it loads them here as
+* it does in the filter.
+.include $ROOT/spice/ladder.spice
+Xcompensation channel p1 p1d p2 p2d vdd vss vcm_compensation
+
 * switch gates
 * Each early phase drives 40 nsw in the ladder and 16 switches in each of the five cmfb, and
 * each delayed phase 64 nsw. Their channels sit at vcm.

@@ -22,6 +22,13 @@ XCload2 p1d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
 XCload3 p2 vss cap_cmim w={mimside(early)} l={mimside(early)}
 XCload4 p2d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
 
+* vcm's dummy switches
+* The ladder's vcm compensation hangs its inverters on all four phases, so it loads them here as
+* it does in the filter.
+.include $ROOT/spice/ladder.spice
+Vvcm vcm 0 0.3
+Xcompensation vcm p1 p1d p2 p2d vdd vss vcm_compensation
+
 .option method=gear reltol=1e-4
 .tran 2p 130n 0 2p
 

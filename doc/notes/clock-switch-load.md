@@ -20,3 +20,16 @@ The bench now drives the filter's own switch devices from every phase: 40 nsw an
 | ff_cold | 11.465 | 0.029 | 0.091 | 1.258 |
 
 against 11.315, 11.049, 11.067 and 11.461 ns of window with the 3 pF MIM. The switching charge of the real gates is below that of 3 pF at the slow corners, so the window holds. The wire's 1 pF is an estimate until the ladder is drawn.
+
+## vcm's dummy switches
+
+vcm's compensation later hung four inverters on the phases (126 um of gate on each early phase and 189 um on each delayed one), which the bench did not carry. clkgen_edges and clock_skew now include the ladder's own `vcm_compensation` with its channels at 0.3 V. `signoff sim` of clkgen_edges at each corner on 2026-12-24 gives
+
+| Corner | window_min_ns | clear_min_ns | Before, window | Before, clear |
+|---|---|---|---|---|
+| tt | 11.294 | 0.044 | 11.304 | 0.052 |
+| ss_hot | 11.036 | 0.072 | 11.050 | 0.085 |
+| ss_cold | 11.055 | 0.094 | 11.069 | 0.105 |
+| ff_cold | 11.436 | 0.022 | 11.442 | 0.029 |
+
+where before is the CI run of 1e4fcd7. clock_skew at tt over its 30 samples gives 5.773 ps of sigma and a mean of -2.586 ps, against 5.778 and -2.581 ps. Both rows hold, with 36 ps of window to spare at ss_hot and 22 ps of clear gap at ff_cold.
