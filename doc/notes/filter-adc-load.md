@@ -29,4 +29,4 @@ The load closes the ripple at ss_cold and ff_cold, widens the corner's margin at
 
 The corner still sits 0.3 to 0.9 % under 10.00 MHz, and the notches do not come back. The first notch lies 0.1 to 0.6 MHz low. The second moves up to 17.3 MHz at ff_cold, 18.2 MHz at tt and about 21 MHz at both slow corners, where it fills to 42 to 43 dB, and the slow corners' first notch fills to 36 to 39 dB. That leaves the stopband floor near 31 dB at both slow corners against 30 dB, and the stretch row at 1.3 fc unmet there. The design review's trial with every op-amp replaced by an ideal macro brought the notches back to 12.67 and 17.13 MHz, so the op-amps move them, and they move most where the op-amps are slowest.
 
-A substitution on the whole filter at tt was started to find which property of the op-amp moves them, with a macro given first the real op-amp's DC gain, then its gain-bandwidth and second pole, then its slew rate. The macro runs had not finished after more than 60 CPU minutes each, several times a transistor run, and were stopped so that the sign-off runs could have the cores, so no figure came from them. The drawn core's part of the corner was not traced either, which the review's trial put at 0.37 % at tt. Both stand in `signoff/pending`.
+A substitution on the whole filter at tt was started to find which property of the op-amp moves them, with a macro given first the real op-amp's DC gain, then its gain-bandwidth and second pole, then its slew rate. The macro runs had not finished after more than 60 CPU minutes each, several times a transistor run, and were stopped so that the sign-off runs could have the cores, so no figure came from them. The review's trial put the drawn core's part of the corner at 0.37 % at tt. On the same deck as the CI run the schematic core gives 9.946 MHz against 9.945 MHz, so the drawn core does not lower the corner (the note on the drawn core and the filter's corner).
