@@ -29,6 +29,10 @@ XCload4 p2d vss cap_cmim w={mimside(delayed)} l={mimside(delayed)}
 Vvcm vcm 0 0.3
 Xcompensation vcm p1 p1d p2 p2d vdd vss vcm_compensation
 
+* Guess the phases with clk low
+* Without the guess, the operating point with vcm's compensation fails at ss_cold.
+.nodeset v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
+
 .option method=gear reltol=1e-4
 .tran 2p 130n 0 2p
 

@@ -41,4 +41,62 @@ The copy with both filter_thd changes took 86.6 CPU minutes at tt with the per-f
 
 ## After the ADC's load on both phases
 
-The `.ci/run` of 1e4fcd7 on 2026-12-24 took 105.4 minutes on 8 cores, 84.9 of them for the specification's rows. filter_thd ran 60 to 68 minutes a corner and filter_impulse 38 to 42, about twice as long as in the run of 33c72e8, although model_match, which ran the whole filter's impulse and tone a second time, is gone. The same netlists took as long in `signoff sim` runs of one bench at a time on a busy machine. Three things changed in the whole filter between the two runs: a second sampler per side switching on the other phase, vcm's dummy switches with their inverters, and the 40800 um NMOS that decouples vcm. Which of them costs the time was not measured, and each is a short `signoff sim` of filter_impulse at tt with one of them taken out of a scratch copy.
+The `.ci/run` of 1e4fcd7 on 2026-12-24 took 105.4 minutes on 8 cores, 84.9 of them for the specification's rows. filter_thd ran 60 to 68 minutes a corner and filter_impulse 38 to 42, about twice as long as in the run of 33c72e8, although model_match, which ran the whole filter's impulse and tone a second time, is gone. The same netlists took as long in `signoff sim` runs of one bench at a time on a busy machine. Three things changed in the whole filter between the two runs: a second sampler per side switching on the other phase, vcm's dummy switches with their inverters, and the 40800 um NMOS that decouples vcm. The next section measures each of them.
+
+## What each change costs
+
+Each short run is filter_impulse's deck from the CI run of 1e4fcd7 at tt, on a scratch copy of its netlists, stopped at 1.4 us (ready rises at 0.90 us) and run alone with ngspice-45 in batch on 2026-12-24, with `rusage all` after the tran line. One change at a time is taken out of the copy. The old design is the whole filter of 33c72e8, with its clkgen netlisted from that commit and its one-phase sampler gated by ideal sources. CPU seconds were read on a machine with 8 to 14 simulations on 8 cores, so the Newton iterations and time points are the figures to trust.
+
+| Run | CPU s | Newton iterations | Time points | Accepted | Rejected | Iterations a point | vcm's ripple, 1 to 1.39 us |
+|---|---|---|---|---|---|---|---|
+| Design of 1e4fcd7, as in CI | 814 | 105986 | 34194 | 27301 | 6893 | 3.10 | 8.24 mV |
+| Without the second sampler on each side | 782 | 106222 | 34275 | 27314 | 6961 | 3.10 | 8.24 mV |
+| Without the 40800 um NMOS on vcm | 804 | 104989 | 34005 | 27251 | 6754 | 3.09 | 50.66 mV |
+| Without vcm's dummies and their inverters | 626 | 85530 | 27811 | 23258 | 4553 | 3.08 | 11.93 mV |
+| Without the dummies, their four inverters kept unloaded | 987 | 106874 | 33617 | 26857 | 6760 | 3.18 | 11.92 mV |
+| Old design, 33c72e8 | 631 | 83033 | 27376 | 23352 | 4024 | 3.03 | 90.64 mV |
+
+The old design's copy gives 90.6 mV of ripple and 29.1 mV of shift on vcm, which the design review read as 90.7 and 29.4 mV at tt, so the copy is that design.
+
+The copy of the design as in CI gives exactly the CI run's time points and output up to 1.4 us, so a short run repeats what CI ran.
+
+### Where the time goes
+
+The three changes together take 28 % more Newton iterations than the old design, 105986 against 83033, and 29 % more CPU time. Nearly all of it is vcm's dummies and their inverters. Without them the run takes 85530 iterations, 3 % over the old design. The second sampler and the NMOS decoupling each change the count by less than 1 %. Every run takes 3.0 to 3.1 Newton iterations a time point, so the cost is in the number of time points, not in harder steps. The NMOS on vcm is one device of 2040 fingers and costs no more to evaluate than any other transistor.
+
+Folding the accepted time points from 1 us to 1.4 us over the half period shows where they fall.
+
+| Run | Points a half period | 0 to 0.4 ns after the clock edge | 0.4 to 1.1 ns | 1.1 to 1.5 ns | Rest of the phase |
+|---|---|---|---|---|---|
+| Design of 1e4fcd7 | 243.7 | 19.4 | 105.2 | 8.7 | 110.4 |
+| Without the dummies and their inverters | 206.7 | 19.2 | 69.0 | 8.0 | 110.4 |
+| Old design | 208.4 | 27.2 | 65.3 | 5.5 | 110.4 |
+
+Between the edges every design steps at the 100 ps maximum. From 0.4 to 1.1 ns after each clock edge, while p1, p1d, p2 and p2d switch, the dummies add 36 time points a half period, in steps of about 7 ps, and half as many rejected points again (6893 against 4553). Most of it is the inverters. With the dummies taken out and their four inverters kept, the run takes 106874 iterations, as many as the design. Each inverter output is a fast node of its own, switching one gate delay after its phase, so each clock edge brings four more edges for the time step to follow.
+
+A 28 % rise is not a doubling, and the rest is the machine. The CI runs of dd3fe08 and 33c72e8 simulated the same whole filter, whose netlists differ only in the twin capacitors' subcircuit names, and filter_impulse took 42.4 and 19.9 minutes at tt. Between them the drawn core's extraction script was split into two files, and its output was not compared. The run of 1e4fcd7 took 40.4 minutes for 28 % more work. The CPU time of one Newton iteration therefore varies by about two between CI runs, as the note on the filter's CPU time also found on the shared machine (118 s and 273 to 332 s for the same 19000 iterations). At this machine's speed on 2026-12-24, 7.3 to 7.7 ms an iteration, the design as in CI would take about 33 CPU minutes for the transistor run of filter_impulse at tt, scaled from the short run by its accepted points.
+
+### Mend tried
+
+No mend that keeps the circuit was found for the dummies' time points. Their four inverters add edges of their own beside p1, p1d, p2 and p2d, and writing them with other fingers or as other devices leaves those edges where they are. The NMOS decoupling costs nothing, so writing it otherwise gains nothing.
+
+chgtol=1e-12 in the fixture's option line, ten times the present value, was tried with `signoff sim signoff/sawladder.toml filter_impulse --corner tt` on 2026-12-24, against the CI run of 1e4fcd7 at tt.
+
+| Figure | CI run of 1e4fcd7 | chgtol=1e-12 | Change | Allowed |
+|---|---|---|---|---|
+| f3db | 9.94478 MHz | 9.94802 MHz | +0.033 % | 0.05 % |
+| ripple | 0.23997 dB | 0.24105 dB | +0.0011 dB | 0.02 dB |
+| atten_1p25fc | 48.6163 dB | 48.7672 dB | +0.151 dB | 0.02 dB, missed |
+| atten_1p3fc | 37.8289 dB | 37.8469 dB | +0.018 dB | 0.02 dB |
+| stopband_floor | 35.4359 dB | 35.4363 dB | +0.0004 dB | 0.02 dB |
+| vcm_shift | 12.399 mV | 12.352 mV | -0.047 mV | 0.1 mV |
+| vcm_ripple | 8.591 mV | 8.446 mV | -0.145 mV | 0.1 mV, missed |
+| model_f3db | +0.4215 % | +0.3892 % | -0.032 % | 0.05 % |
+| Accepted time points | 66182 | 49589 | -25 % | |
+| Minutes | 40.4 for the bench in CI, about 33 CPU for the transistor run at this machine's speed | 24.0 CPU for the transistor run, read with ps every 10 s | about -27 % | |
+
+It moves the attenuation at 1.25 fc by 0.15 dB and vcm's ripple by 0.15 mV, so it is not kept, and the fixture keeps chgtol=1e-13. The attenuation at 1.25 fc lies 50 kHz above the first notch and moves first with any change of the time grid, as the note on the filter's CPU time found.
+
+### What is left
+
+The whole filter's transient is about 33 CPU minutes a run at this machine's speed, against the 8 minutes of the plan, and the dummies are a fifth of it. The levers left change the bench or the design, not the simulator: filter_thd's two tones sharing one start-up, the sequencer's kit cells stopped after ready, and the dummies driven so that their edges fall with the switches' edges. The last is a change to the ladder. A short run of it, with each dummy gated straight by the other phase and its inverter left out, took 93404 iterations, between the design's 105986 and the 85530 with no dummies, but vcm's ripple from 1 to 1.39 us rose from 8.24 to 19.3 mV, since the dummies then close 0.3 to 0.4 ns after the switches open. It needs its own trial with the ripple and shift at every corner.

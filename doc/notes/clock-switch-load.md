@@ -33,3 +33,5 @@ vcm's compensation later hung four inverters on the phases (126 um of gate on ea
 | ff_cold | 11.436 | 0.022 | 11.442 | 0.029 |
 
 where before is the CI run of 1e4fcd7. clock_skew at tt over its 30 samples gives 5.773 ps of sigma and a mean of -2.586 ps, against 5.778 and -2.581 ps. Both rows hold, with 36 ps of window to spare at ss_hot and 22 ps of clear gap at ff_cold.
+
+With the compensation in clock_skew's circuit, the phases deck that the whole-filter benches and make sweep build from it found no operating point at ss_cold (gmin and source stepping failed, trouble at clk), and its switch and sampler went unread. clkgen's cross-coupled gates hold two states, and the extra inverters on every phase left Newton without one. A nodeset of the state that clk low gives (p1 and p1d low, p2 and p2d at vdd) finds it, and the windows come out as they did without the guess (11.813 and 11.806 ns at ss_cold).
