@@ -9,6 +9,10 @@ namespace eval characterise {
 
     # Steps of the model's settling solution in each window
     variable substeps 64
+
+    # Sampling edge of filter_impulse's record
+    # Its pulse spans the sampling edge after clk's rise at 1000 ns alone.
+    variable impulse_edge 1000.0e-9
 }
 source [file join $characterise::root measure network.tcl]
 source [file join $characterise::root measure noise.tcl]
@@ -402,12 +406,45 @@ proc characterise::parameter_set {opamps edges nonlinear phases} {
     return $values
 }
 
+# Input arrival of an impulse deck
+# Returns how long before the sampling edge the deck's input reaches the midpoint of its first
+# step, from the pwl of its vinp source in seconds or with an n suffix.
+proc characterise::arrival {path edge} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^vinp\s.*pwl\(([^)]*)\)} $text -> points]} {
+        error "$path has no pwl on vinp"
+    }
+    set times {}
+    set levels {}
+    foreach {time level} [regexp -all -inline {\S+} $points] {
+        if {[regexp {^([-+0-9.eE]+)n$} $time -> number]} {set time [expr {$number * 1e-9}]}
+        if {![string is double -strict $time] || ![string is double -strict $level]} {
+            error "$path has a pwl point '$time $level' on vinp that does not read"
+        }
+        lappend times $time
+        lappend levels $level
+    }
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        if {[lindex $levels $k] != [lindex $levels 0]} {
+            set middle [expr {([lindex $times [expr {$k - 1}]] + [lindex $times $k]) / 2.0}]
+            set arrival [expr {$edge - $middle}]
+            if {$arrival <= 0 || $arrival > 12.5e-9} {
+                error "$path's input steps [format %.4g $arrival] s before the sampling edge, not within a half period"
+            }
+            return $arrival
+        }
+    }
+    error "$path's input on vinp never steps"
+}
+
 # Run the model
 # Returns the figures that model/run.tcl prints.
-proc characterise::model {mode parameter_file folder} {
+proc characterise::model {mode parameter_file folder {arrival {}}} {
     variable root
     puts "characterise: model, $mode"
-    if {[catch {exec tclsh [file join $root model run.tcl] $mode $parameter_file $folder 2>@1} output]} {
+    if {[catch {exec tclsh [file join $root model run.tcl] $mode $parameter_file $folder {*}$arrival 2>@1} output]} {
         error "the model failed: $output"
     }
     figures "the model" $output

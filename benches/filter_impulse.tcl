@@ -15,14 +15,18 @@ if {[catch {
     set run [characterise::start_deck $folder impulse]
 
     # Characterise and run the model meanwhile
-    set model [whole::model $setup impulse benches/filter_impulse.tcl]
+    # Give the model the input's arrival within the window, which the deck's edge sets.
+    set edge $characterise::impulse_edge
+    set arrival [characterise::arrival [file join $characterise::root benches filter_impulse.sp] $edge]
+    puts [format "input_arrival_ns = %.4f" [expr {$arrival * 1e9}]]
+    set model [whole::model $setup impulse benches/filter_impulse.tcl $arrival]
     set model_f3db [dict get $model f3db_hz]
 
     # Measure the transistors
     set log [characterise::finish_deck $run $folder impulse]
     puts "filter_impulse: transistor run done"
     whole::report [whole::printed $log {ready_us output_cm_offset_mv vcm_shift_mv vcm_ripple_mv}]
-    set transistor [whole::measured impulse.tcl {impulse.txt 1000.0e-9 12.5e-9 192 4 2} $folder]
+    set transistor [whole::measured impulse.tcl [list impulse.txt $edge 12.5e-9 192 4 2] $folder]
     whole::report $transistor
     set transistor_f3db [expr {[dict get $transistor f3db_mhz]*1e6}]
     puts [format "model_f3db_mhz = %.6g" [expr {$model_f3db/1e6}]]

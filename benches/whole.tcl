@@ -26,15 +26,16 @@ proc whole::deck {setup name source} {
 
 # Characterise the blocks and run the model
 # Runs the op-amps in their networks, the clock's windows, the switch and the ADC's sampler at
-# the bench's corner, writes the parameter file and runs the model in the given mode.
-proc whole::model {setup mode source} {
+# the bench's corner, writes the parameter file and runs the model in the given mode, with the
+# impulse's input arrival if one is given.
+proc whole::model {setup mode source {arrival {}}} {
     set folder [dict get $setup folder]
     set opamps [characterise::opamps $setup]
     characterise::report $opamps
     set phases [characterise::phases $setup]
     set parameter_file [file join $folder parameters.txt]
     parameters::write $parameter_file [characterise::parameter_set $opamps {} 1 $phases] $source
-    characterise::model $mode $parameter_file [file join $folder model]
+    characterise::model $mode $parameter_file [file join $folder model] $arrival
 }
 
 # Read the figures a deck prints

@@ -157,7 +157,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - The ADC samples on both phases, each sampler gated by the filter's s1 or s2 (buffered p1d and p2d), in every whole-filter bench.
      - filter_impulse at every corner (DC sum, corner, ripple and notches against the synthesis), filter_thd (row image_no_mismatch)
-     - closed for the load: the DC sum is 0.2995 against 0.3000 and the ripple 0.21 to 0.40 dB at every corner, and the line at 40 MHz less the tone is -97.6 dBc at tt (``signoff sim`` of filter_impulse and filter_thd, 2026-12-24, and the note on the ADC's load); the notches stay at 12.4 and 18.2 MHz against 12.7 and 17.1 MHz, and the op-amp property that moves them is not yet found; with the schematic core in I3 the corner is 9.946 MHz against the drawn core's 9.945 MHz, 0.012 % apart, so the drawn core does not lower it (the note on the drawn core and the filter's corner)
+     - closed for the load: the DC sum is 0.2995 against 0.3000 and the ripple 0.21 to 0.40 dB at every corner, and the line at 40 MHz less the tone is -97.6 dBc at tt (``signoff sim`` of filter_impulse and filter_thd, 2026-12-24, and the note on the ADC's load); the notches stay at 12.4 and 18.2 MHz against 12.7 and 17.1 MHz, moved by the op-amps' settling along the delay-free path through I1, I3 and I5 in the 6.2 ns that the bench's input edge leaves before the sampling edge, which the model now holds and the op-amp's redesign is to shorten (the note on the notch substitution); with the schematic core in I3 the corner is 9.946 MHz against the drawn core's 9.945 MHz, 0.012 % apart, so the drawn core does not lower it (the note on the drawn core and the filter's corner)
    * - L2
      - The filter's charge lifts vcm, and swing_cm was judged against the lifted pin.
      - serious

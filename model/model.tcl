@@ -77,17 +77,19 @@ proc model::read_samples {path count {columns 1}} {
 # Run the model
 # stimulus is {samples VALUE ...} or {tone AMPLITUDE FREQUENCY COUNT}. Returns the output
 # samples, and with trace set also writes TAG.trace (outputs x1..x5, summing nodes v1..v5).
-proc model::simulate {parameter_path stimulus workdir tag {trace 0}} {
-    parameters::read $parameter_path
+proc model::simulate {parameter_path stimulus workdir tag {trace 0} {arrival {}}} {
+    set values [parameters::read $parameter_path]
     set binary [compile $workdir]
 
     # Write the stimulus
+    # Samples with no arrival given hold over the whole window, which a half period covers.
     set stimulus_path [file join $workdir $tag.stimulus]
     set channel [open $stimulus_path w]
     switch -- [lindex $stimulus 0] {
         samples {
+            if {$arrival eq {}} {set arrival [expr {[dict get $values period] / 2.0}]}
             set count [expr {[llength $stimulus] - 1}]
-            puts $channel "samples $count"
+            puts $channel "samples $count $arrival"
             puts $channel [join [lrange $stimulus 1 end] \n]
         }
         tone {
@@ -130,8 +132,10 @@ proc model::rate {values} {
 
 # Impulse figures
 # The record is cut and measured as the whole-filter bench does: samples from the impulse
-# on, less the mean of the samples before it, then the lowpass figures relative to DC.
-proc model::impulse {parameter_path workdir} {
+# on, less the mean of the samples before it, then the lowpass figures relative to DC. Given an
+# arrival, each sample reaches the input branch that long before its window ends, as the
+# bench's input edge does.
+proc model::impulse {parameter_path workdir {arrival {}}} {
     variable impulse_height
     variable impulse_count
     variable impulse_settle
@@ -146,7 +150,7 @@ proc model::impulse {parameter_path workdir} {
     for {set n 0} {$n < $total} {incr n} {
         lappend stimulus [expr {$n == $impulse_settle ? $impulse_height : 0.0}]
     }
-    set output [simulate $parameter_path $stimulus $workdir impulse]
+    set output [simulate $parameter_path $stimulus $workdir impulse 0 $arrival]
 
     # Measure the response
     set times {}

@@ -3,11 +3,13 @@
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 # Read the arguments
-if {[llength $argv] != 3 || [lindex $argv 0] ni {impulse tone}} {
-    puts stderr "usage: tclsh model/run.tcl impulse|tone PARAMETERS WORKDIR"
+if {!([llength $argv] == 3 && [lindex $argv 0] in {impulse tone})
+        && !([llength $argv] == 4 && [lindex $argv 0] eq "impulse"
+            && [string is double -strict [lindex $argv 3]])} {
+    puts stderr "usage: tclsh model/run.tcl impulse|tone PARAMETERS WORKDIR, or impulse PARAMETERS WORKDIR ARRIVAL"
     exit 2
 }
-lassign $argv command parameter_path workdir
+lassign $argv command parameter_path workdir arrival
 set parameter_path [file normalize $parameter_path]
 set workdir [file normalize $workdir]
 set started [clock milliseconds]
@@ -17,7 +19,7 @@ if {[catch {
     file mkdir $workdir
     switch -- $command {
         impulse {
-            set result [model::impulse $parameter_path $workdir]
+            set result [model::impulse $parameter_path $workdir $arrival]
             model::write_samples [file join $workdir response.txt] [dict get $result response]
             puts "model: response written to [file join $workdir response.txt]"
         }

@@ -62,6 +62,7 @@ module sawladder_model;
   real gamma1 [0:1][0:STATES-1][1:5];
   real gamma2 [0:1][0:STATES-1][1:5];
   integer steps;
+  integer arrival_steps [0:1];
 
   // Scratch of the exponential
   real power [0:STATES-1][0:STATES-1];
@@ -82,6 +83,7 @@ module sawladder_model;
 
   // Stimulus
   string stimulus_kind;
+  real arrival;
   integer count;
   real amplitude, frequency;
   real samples [];
@@ -285,16 +287,24 @@ module sawladder_model;
   endtask
 
   // Read the stimulus
-  // Either "samples COUNT" and one input per half period, or "tone AMPLITUDE FREQUENCY COUNT".
+  // Either "samples COUNT ARRIVAL" and one input per half period, or "tone AMPLITUDE FREQUENCY
+  // COUNT". Each sample reaches the input branch ARRIVAL seconds before its window ends, and
+  // an arrival of a whole window or more holds it over the window.
   task automatic read_stimulus;
     integer file, code, n;
     real value;
+    string header, word;
     file = $fopen(stimulus_path, "r");
     if (file == 0) $fatal(1, "stimulus %s is missing", stimulus_path);
-    code = $fscanf(file, "%s", stimulus_kind);
+
+    // Read the header line on its own
+    // A header cut short must not take the first sample for its last field.
+    if ($fgets(header, file) == 0) $fatal(1, "stimulus %s is empty", stimulus_path);
+    code = $sscanf(header, "%s", stimulus_kind);
     if (code == 1 && stimulus_kind == "samples") begin
-      code = $fscanf(file, "%d", count);
-      if (code != 1 || count < 1) $fatal(1, "stimulus %s gives no sample count", stimulus_path);
+      code = $sscanf(header, "%s %d %f", word, count, arrival);
+      if (code != 3 || count < 1 || arrival < 0.0)
+        $fatal(1, "stimulus %s gives no sample count and arrival", stimulus_path);
       samples = new[count];
       for (n = 0; n < count; n++) begin
         if ($fscanf(file, "%f", value) != 1)
@@ -302,8 +312,9 @@ module sawladder_model;
         samples[n] = value;
       end
     end else if (code == 1 && stimulus_kind == "tone") begin
-      code = $fscanf(file, "%f %f %d", amplitude, frequency, count);
-      if (code != 3 || count < 1) $fatal(1, "stimulus %s does not read as a tone", stimulus_path);
+      arrival = period;
+      code = $sscanf(header, "%s %f %f %d", word, amplitude, frequency, count);
+      if (code != 4 || count < 1) $fatal(1, "stimulus %s does not read as a tone", stimulus_path);
     end else begin
       $fatal(1, "stimulus %s is neither samples nor a tone", stimulus_path);
     end
@@ -570,13 +581,17 @@ module sawladder_model;
         default: ;
       endcase
     end
-    z[U] = input_now;
+    z[U] = arrival_steps[p] < steps ? input_previous : input_now;
 
     // Share the sampler's charge
     z[X+4] = kick * z[X+4];
 
     // Settle over the window
-    for (s = 0; s < steps; s++) advance(p);
+    // Take the new input at its arrival.
+    for (s = 0; s < steps; s++) begin
+      if (s == steps - arrival_steps[p]) z[U] = input_now;
+      advance(p);
+    end
 
     // Keep the summing nodes at the window's end
     for (k = 0; k < STATES; k++) probe[k] = z[k];
@@ -617,6 +632,15 @@ module sawladder_model;
     steps = nonlinear ? substeps : 1;
     exponential(0, window[0] / steps);
     exponential(1, window[1] / steps);
+
+    // Count each phase's substeps after the input's arrival
+    // The linear model takes one step a window, so it can't place an arrival inside one.
+    for (k = 0; k < 2; k++) begin
+      if (arrival >= window[k]) arrival_steps[k] = steps;
+      else if (!nonlinear) $fatal(1, "an arrival inside the window needs the nonlinear model's substeps");
+      else arrival_steps[k] = $rtoi(arrival / (window[k] / steps) + 0.5);
+      if (arrival_steps[k] < 1) $fatal(1, "an arrival under half a substep before the window's end");
+    end
 
     // Start at rest
     for (k = 0; k < STATES; k++) z[k] = 0.0;

@@ -401,7 +401,64 @@ test image-skew-doubling {a skew of the phase-2 edge gives an image that doubles
     list [expr {$single > 1e-8}] [expr {abs($double / $single - 2.0) < 0.06}]
 } -result {1 1}
 
+puts "model: the input's arrival within the window"
+# With I1 alone slow, an input step that arrives m substeps before the window's end leaves
+# I1's summing node a residue of d exp(-k m h), so equal steps of m give equal decrements of
+# its logarithm. Counted from the window's start, or twice as long, they would not, nor would
+# a residue that does not fall as the arrival lengthens.
+test arrival-exponential {the summing node's residue falls by equal factors for equal steps of arrival} -body {
+    set values [with_opamp [ideal $plausible] 1 ugf 2e8 pole2 1e13]
+    dict set values nonlinear 1
+    dict set values substeps 64
+    set path [write_case arrival $values]
+    set step [expr {[dict get $values window1] / 64.0}]
+    set residues {}
+    foreach m {16 32 48} {
+        set stimulus [list samples]
+        for {set n 0} {$n < 12} {incr n} {lappend stimulus [expr {$n >= 10 ? 0.1 : 0.0}]}
+        model::simulate $path $stimulus $scratch arrival_$m 1 [expr {$m * $step}]
+        lappend residues [lindex [model::read_trace $scratch arrival_$m 12] 10 5]
+    }
+    lassign $residues late middle early
+    set first [expr {log($late / $middle)}]
+    set second [expr {log($middle / $early)}]
+    puts [format "model: residues %.4e %.4e %.4e, decrements %.4f %.4f" $late $middle $early $first $second]
+    list [expr {$first > 0.1}] [expr {abs($second / $first - 1.0) < 0.01}]
+} -result {1 1}
+
+test arrival-ideal {ideal op-amps give the same response whenever the input arrives} -body {
+    set values [ideal $plausible]
+    dict set values nonlinear 1
+    set path [write_case arrival_ideal $values]
+    set whole [dict get [model::impulse $path $scratch] response]
+    set late [dict get [model::impulse $path $scratch 3e-9] response]
+    set worst 0.0
+    foreach a $whole b $late {set worst [expr {max($worst, abs($a - $b))}]}
+    expr {$worst < 1e-6 * $model::impulse_height}
+} -result 1
+
 puts "model: failed inputs"
+test stimulus-no-arrival {the model refuses samples without their arrival} -body {
+    set binary [model::compile $scratch]
+    set stimulus [write_scratch no_arrival.stimulus "samples 1\n0.0\n"]
+    set code [catch {exec vvp -n $binary +parameters=[file join $cases model_plausible.txt] \
+        +stimulus=$stimulus +output=[file join $scratch no_arrival.samples] 2>@1} message]
+    list $code [string match "*no sample count and arrival*" $message]
+} -result {1 1}
+
+test stimulus-negative-arrival {the model refuses a negative arrival} -body {
+    set binary [model::compile $scratch]
+    set stimulus [write_scratch negative.stimulus "samples 1 -1e-9\n0.0\n"]
+    set code [catch {exec vvp -n $binary +parameters=[file join $cases model_plausible.txt] \
+        +stimulus=$stimulus +output=[file join $scratch negative.samples] 2>@1} message]
+    list $code [string match "*no sample count and arrival*" $message]
+} -result {1 1}
+
+test arrival-linear {the linear model refuses an arrival inside the window} -body {
+    set values [ideal $plausible]
+    model::impulse [write_case arrival_linear $values] $scratch 3e-9
+} -returnCodes error -match glob -result {*needs the nonlinear model's substeps*}
+
 test simulate-missing {a missing parameter file stops the run} -body {
     model::simulate [file join $cases model_none.txt] {samples 0.0} $scratch missing
 } -returnCodes error -match glob -result {*missing*}
@@ -445,6 +502,11 @@ test command-missing {a missing parameter file exits non-zero} -body {
 test command-garbled {a garbled parameter file exits non-zero} -body {
     lassign [run_command tone [file join $cases model_garbled.txt] [file join $scratch command]] code output
     list $code [string match "*not a number*" $output] [regexp {image_ratio = } $output]
+} -result {1 1 0}
+
+test command-arrival-garbled {an arrival that is not a number exits non-zero} -body {
+    lassign [run_command impulse [file join $cases model_plausible.txt] [file join $scratch command] soon] code output
+    list $code [string match "*usage*" $output] [regexp {f3db_hz = } $output]
 } -result {1 1 0}
 
 test command-impulse {impulse prints the corner and writes 192 response samples} -body {

@@ -115,7 +115,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## The model
 
-`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
+`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. In the impulse, each input sample reaches the delay-free input branch as long before the window's end as filter_impulse's input edge comes before its sampling edge (6.15 ns), so the path through I1, I3 and I5 settles in that time, as on transistors. Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
 
 ## Crossings
 
