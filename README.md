@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
+Every figure below comes from `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
 The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
@@ -50,7 +50,7 @@ The Source column says what the bench simulates. "filter, I3 extracted" is the w
 | loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
 | loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.421 | -0.583 | 0.800 | 0.324 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.304 | -0.492 | 0.719 | 0.361 | met |
 
 The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
@@ -64,8 +64,8 @@ The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs t
 | vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
 | vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.30 | 11.05 | 11.07 | 11.44 | met |
-| clock_clear_gap | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
+| clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
+| clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
@@ -88,8 +88,8 @@ Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch 
 | loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
 | loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
 | output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
-| clock_skew, sigma | 10 ps or less | 5.778 ps | met |
-| clock_skew_mean | within 10 ps | -2.581 ps | met |
+| clock_skew, sigma | 10 ps or less | 5.773 ps | met |
+| clock_skew_mean | within 10 ps | -2.586 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
 | image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
 | image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |
@@ -123,26 +123,26 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
+The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
 
-The whole `.ci/run` took 105.4 minutes on 8 cores, of which the specification's rows took 84.9 minutes and the three planted faults 17.0. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. The whole-filter transients ran about twice as long as in the CI run of 33c72e8 (filter_thd 60 to 68 minutes a corner against 33 to 37), since the ADC's samplers on both phases and vcm's dummy switches and decoupling came in. Which of them costs the time was not measured. The note on CI's run time gives the fixes so far, and `signoff/pending` lists the rest under run_time.
+The whole `.ci/run` took 114.0 minutes on 8 cores, of which the specification's rows took 92.4 minutes and the three planted faults 16.8. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. The whole-filter transients run about twice as long as in the CI run of 33c72e8 (filter_thd 66 to 76 minutes a corner against 33 to 37). Short runs of filter_impulse's deck put 28 % of that on vcm's dummy switches and the four inverters that drive them, which add time points at every clock edge, and under 1 % each on the second ADC sampler and vcm's NMOS decoupling. The rest is the machine's speed, which varies by about two between CI runs. The note on CI's run time gives the runs and the fixes so far, and `signoff/pending` lists the rest under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias_startup | 0.2 | 0.2 | 0.2 | 0.2 |
-| clkgen_edges | 0.6 | 0.6 | 0.6 | 0.6 |
-| clock_skew | 18.7 |  |  |  |
+| bias_startup | 0.4 | 0.3 | 0.3 | 0.3 |
+| clkgen_edges | 1.0 | 0.9 | 1.0 | 0.9 |
+| clock_skew | 24.9 |  |  |  |
 | ctrl_bench | 0.0 |  |  |  |
-| ctrl_flow | 1.1 |  |  |  |
-| filter_impulse | 40.4 | 37.8 | 41.2 | 41.5 |
+| ctrl_flow | 1.5 |  |  |  |
+| filter_impulse | 49.8 | 48.5 | 52.5 | 52.0 |
 | filter_noise | 0.1 | 0.1 | 0.1 | 0.1 |
-| filter_thd | 68.1 | 60.4 | 68.1 | 67.3 |
-| image | 47.2 |  |  |  |
-| ladder_settling |  | 6.3 |  |  |
-| opamp_loop | 6.7 | 0.2 | 0.8 | 0.2 |
-| opamp_rails | 0.8 | 0.8 | 0.8 | 1.0 |
+| filter_thd | 75.6 | 66.0 | 70.0 | 69.0 |
+| image | 62.2 |  |  |  |
+| ladder_settling |  | 5.8 |  |  |
+| opamp_loop | 6.5 | 0.2 | 1.0 | 0.4 |
+| opamp_rails | 1.1 | 1.1 | 0.9 | 1.3 |
 | switch_time |  | 0.0 | 0.0 |  |
-| twin_ratio | 0.2 |  |  |  |
+| twin_ratio | 0.1 |  |  |  |
 
 ## Files
 

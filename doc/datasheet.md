@@ -82,7 +82,7 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each figure comes from `.ci/run` on a clean clone of commit 1e4fcd7 on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
+Each figure comes from `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
 The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -101,7 +101,7 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 | loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
 | loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.421 | -0.583 | 0.800 | 0.324 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.304 | -0.492 | 0.719 | 0.361 | met |
 
 ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains.
 
@@ -117,8 +117,8 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 | vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
 | vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.30 | 11.05 | 11.07 | 11.44 | met |
-| clock_clear_gap | 0 ns or more | schematic | 0.052 | 0.085 | 0.105 | 0.029 | met |
+| clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
+| clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
@@ -139,8 +139,8 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 | loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
 | loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
 | output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
-| clock_skew, sigma | 10 ps or less | 5.778 ps | met |
-| clock_skew_mean | within 10 ps | -2.581 ps | met |
+| clock_skew, sigma | 10 ps or less | 5.773 ps | met |
+| clock_skew_mean | within 10 ps | -2.586 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
 | image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
 | image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |

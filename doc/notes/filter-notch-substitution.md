@@ -36,6 +36,8 @@ The gain, bandwidth and slew runs had not ended after 50, 52 and 44 CPU minutes,
 | CI run of 1e4fcd7, drawn core in I3 | 0.2995 | 9.945 MHz | 0.240 dB | 12.37 MHz, 76.5 dB | 18.23 MHz, 46.1 dB |
 | Model, the CI run's parameters | 0.2993 | 9.987 MHz | 0.207 dB | 12.71 MHz, 132 dB | 17.12 MHz, 104 dB |
 | Ideal common mode | 0.2999 | 9.949 MHz | 0.247 dB | 12.41 MHz, 64.1 dB | 18.21 MHz, 46.7 dB |
+| Gain, macro of 1 GHz | 0.3000 | 9.942 MHz | 0.258 dB | 12.67 MHz, 66.8 dB | 17.12 MHz, 70.7 dB |
+| Bandwidth, each op-amp's own | 0.3000 | 9.931 MHz | 0.264 dB | 12.48 MHz, 55.9 dB | 17.62 MHz, 49.3 dB |
 
 ## Where the notches go
 
@@ -49,7 +51,7 @@ A transistor run of the same deck with the input's edges moved to 0.8 ns after e
 
 The ideal common-mode loop leaves both notches and the corner where the transistors put them, so cmfb's switched action does not move them. With it the output common mode still sat 28.1 mV above the vcm pin (37.3 mV above the reference, vcm 9.1 mV up), as in the CI run (41.5 and 12.4 mV, 29.1 mV apart), so that offset comes from the op-amp's own common-mode control and not from cmfb's switching.
 
-What moves the notches is the first sample, the input's delay-free path through I1, I3 and I5 in series within one phase. How far that path settles in the time left after the input's edge should depend on the op-amps' speed in the coupled network, their gain-bandwidth and second pole. That fits the design review's trial, in which a macro of 1 GHz brought the notches back, but the macro runs that would show it directly had not ended. A tone at the input changes within every phase, so the same path's lag acts on every sample of a tone, and is a property of the filter, not of the bench alone. How much it costs a stopband tone was not measured.
+What moves the notches is the first sample, the input's delay-free path through I1, I3 and I5 in series within one phase. How far that path settles in the time left after the input's edge depends on the op-amps' speed in the coupled network, their gain-bandwidth and second pole. The gain macro of 1 GHz brings the notches back to 12.67 and 17.12 MHz, and the bandwidth macro with each op-amp's own figures takes them to 12.48 and 17.62 MHz. A tone at the input changes within every phase, so the same path's lag acts on every sample of a tone, and is a property of the filter, not of the bench alone. How much it costs a stopband tone was not measured.
 
 The model cannot show it, because it holds each input sample over the whole phase. It takes every property that the substitution tests (gain, gain-bandwidth, second pole, slew, cubic), and its notches sit at the synthesis's. For the model to follow filter_impulse it needs the input's arrival within the phase (the bench's edge 6.3 ns before the sampling edge) on the delay-free input branch. For the op-amp's redesign the figure is the settling of the vin, I1, I3, I5 path in the time the input leaves it, the path that coupled_settling already misses at ss_hot.
 
@@ -86,6 +88,4 @@ The corner is mostly a separate matter. Putting the model's first sample in the 
 
 ## Not done
 
-The three macro runs, whose rows would show directly whether the gain-bandwidth and second pole move the notches while the DC gain alone does not.
-
-
+The slew run, stopped unfinished. The gain and bandwidth rows already part the properties: the macro with the op-amps' DC gain and a fast pole puts the notches on the synthesis's, and the same macro with each op-amp's own gain-bandwidth and second pole moves them most of the way to the transistors'. The DC gain does not move them, and the gain-bandwidth and second pole do.
