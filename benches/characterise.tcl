@@ -17,6 +17,7 @@ namespace eval characterise {
 source [file join $characterise::root measure network.tcl]
 source [file join $characterise::root measure noise.tcl]
 source [file join $characterise::root model parameters.tcl]
+source [file join $characterise::root layout merge.tcl]
 
 # Read the sign-off environment
 proc characterise::environment {bench} {
@@ -408,7 +409,7 @@ proc characterise::parameter_set {opamps edges nonlinear phases} {
 
 # Input arrival of an impulse deck
 # Returns how long before the sampling edge the deck's input reaches the midpoint of its first
-# step, from the pwl of its vinp source in seconds or with an n suffix.
+# step, from the pwl of its vinp source, whose values read as SPICE values.
 proc characterise::arrival {path edge} {
     set channel [open $path r]
     set text [read $channel]
@@ -419,12 +420,11 @@ proc characterise::arrival {path edge} {
     set times {}
     set levels {}
     foreach {time level} [regexp -all -inline {\S+} $points] {
-        if {[regexp {^([-+0-9.eE]+)n$} $time -> number]} {set time [expr {$number * 1e-9}]}
-        if {![string is double -strict $time] || ![string is double -strict $level]} {
+        if {[catch {list [merge::value_of $time] [merge::value_of $level]} point]} {
             error "$path has a pwl point '$time $level' on vinp that does not read"
         }
-        lappend times $time
-        lappend levels $level
+        lappend times [lindex $point 0]
+        lappend levels [lindex $point 1]
     }
     for {set k 1} {$k < [llength $levels]} {incr k} {
         if {[lindex $levels $k] != [lindex $levels 0]} {
@@ -437,6 +437,14 @@ proc characterise::arrival {path edge} {
         }
     }
     error "$path's input on vinp never steps"
+}
+
+# Input arrival of filter_impulse
+# The model's impulse in filter_impulse and make sweep takes it from the same deck and edge.
+proc characterise::impulse_arrival {} {
+    variable root
+    variable impulse_edge
+    arrival [file join $root benches filter_impulse.sp] $impulse_edge
 }
 
 # Run the model

@@ -17,7 +17,7 @@ if {[catch {
     # Characterise and run the model meanwhile
     # Give the model the input's arrival within the window, which the deck's edge sets.
     set edge $characterise::impulse_edge
-    set arrival [characterise::arrival [file join $characterise::root benches filter_impulse.sp] $edge]
+    set arrival [characterise::impulse_arrival]
     puts [format "input_arrival_ns = %.4f" [expr {$arrival * 1e9}]]
     set model [whole::model $setup impulse benches/filter_impulse.tcl $arrival]
     set model_f3db [dict get $model f3db_hz]

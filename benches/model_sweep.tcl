@@ -24,8 +24,7 @@ if {[catch {
     # Run the impulse
     # Take the input's arrival from filter_impulse's deck, whose figures the impulse stands for.
     puts "model_sweep: impulse"
-    set deck [file join $characterise::root benches filter_impulse.sp]
-    set arrival [characterise::arrival $deck $characterise::impulse_edge]
+    set arrival [characterise::impulse_arrival]
     set impulse [dict get [model::impulse $parameter_file $workdir $arrival] figures]
     foreach name {f3db_mhz ripple_db atten_1p25fc_db atten_1p3fc_db stopband_floor_db} {
         puts [format "%s = %.4f" $name [dict get $impulse $name]]

@@ -26,7 +26,7 @@ test arrival-edge {a later edge gives a longer arrival by the same amount} -body
 } -result 1
 
 test arrival-bench {filter_impulse's deck steps 6.15 ns before its sampling edge} -body {
-    set arrival [characterise::arrival [file join $root benches filter_impulse.sp] $characterise::impulse_edge]
+    set arrival [characterise::impulse_arrival]
     expr {abs($arrival - 6.15e-9) < 1e-15}
 } -result 1
 
