@@ -17,6 +17,9 @@ core_loop: loop gains of the drawn integrator core
 * keep. Gate leakage of tens of pA would shift the nodes through a 1 Gohm resistor.
 
 .include $ROOT/spice/ladder_caps.spice
+* The core's configuration carries intcore alone, so the bias cell comes from its netlist.
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/benches/bias_feed.spice
 
 * Injection amplitudes, switched between the two runs
 .param vinj=1 iinj=0
@@ -28,9 +31,9 @@ core_loop: loop gains of the drawn integrator core
 * dm, cm1 and cm2 enable the probe at the outputs, at cmi1 and at cmi2.
 * rst holds the weak reset switch on.
 .subckt coreloop vdd vcmsrc csum=3p cload=3.4p dm=0 cm1=0 cm2=0 rst=0
-* drive vcm through 1 kohm and feed ib from an ideal 20 uA
+* drive vcm through 1 kohm and feed ib from the filter's bias cell
 rvcm vcmsrc vcm 1k
-iib vdd ib 20u
+xfeed ib vdd 0 bias_feed
 vp1 p1 0 {vdd}
 vp2 p2 0 0
 vrst rstg 0 {rst*vdd}
@@ -59,6 +62,8 @@ xrsn fbn rstg sumn 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 * inductors start from every device off. The guesses only start the iteration.
 .nodeset v(sump)=0.357 v(sumn)=0.357 v(outp)=0.357 v(outn)=0.357 v(fbp)=0.357 v(fbn)=0.357
 .nodeset v(cmo1)=0.355 v(cmi1)=0.355 v(cmo2)=0.488 v(cmi2)=0.488 v(ib)=0.422
+* start the bias cell on its branch with current
+.nodeset v(xfeed.xbias.ngate)=0.5
 * DC paths: summing nodes to the bottom plates, cmfb outputs to the level
 * their refreshed caps give, target plus sensed common mode minus reference
 ldcp sump fbp 1g

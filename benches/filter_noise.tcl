@@ -34,20 +34,23 @@ if {[catch {
 # operating point is the one the switched loops hold. The paths are 1 GH inductors, because
 # tens of picoamperes of gate leakage would drop tens of millivolts across 1 Gohm. Each control
 # node goes to the level that its refreshed capacitors give at DC, the nominal control voltage
-# plus the sensed common mode less its target.
+# plus the sensed common mode less its target. ib comes from the filter's bias cell at the
+# corner, whose own noise is in the run, and the nodeset starts it on its branch with current.
 proc write_deck {path k cint csum cload} {
-    global env
+    global env root
     set channel [open $path w]
     puts $channel "filter_noise integrator $k
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
+.include [file join $root benches bias_feed.spice]
 .func mimside(c) {(-0.16 + sqrt(0.0256 + 6*c*1e15))/3*1e-6}
 vdd vdd 0 {vdd}
 vreference reference 0 0.3
 rreference reference vcm 1k
 vp1 p1 0 {vdd}
 vp2 p2 0 0
-iib vdd ib 20u
+xfeed ib vdd 0 bias_feed
+.nodeset v(xfeed.xbias.ngate)=0.5
 vinput input 0 0 ac 1
 rinput input vcm 1g
 xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd 0 opamp

@@ -5,15 +5,16 @@ opamp_rails: start-up of an integrator from each rail
 * common mode settles.
 
 .include $ROOT/spice/ladder_caps.spice
+.include $ROOT/benches/bias_feed.spice
 
 * Side of a square cap_cmim of value c (farads), area and fringe included
 .func mimside(c) {(-0.16 + sqrt(0.0256 + 6*c*1e15))/3*1e-6}
 
 * One integrator in reset with its cmfb
 .subckt railcase vdd vcmsrc p1 p2 outp outn cm1 cm2 cint=1p csum=3p cload=3.4p
-* drive vcm through 1 kohm and feed ib from an ideal 20 uA
+* drive vcm through 1 kohm and feed ib from the filter's bias cell
 rvcm vcmsrc vcm 1k
-iib vdd ib 20u
+xfeed ib vdd 0 bias_feed
 xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd 0 opamp
 xcm outp outn o1p o1n cm1 cm2 r1 g1 g2 vcm p1 p2 vdd 0 cmfb
 * integrating network, top plates on the summing nodes
@@ -42,6 +43,8 @@ xlow vdd vcmsrc p1 p2 lp ln l1 l2 railcase cint={cint1} csum={csum1} cload={cloa
 * because the operating point with the outputs forced to a rail does not converge.
 * .ic takes no parameter here, so the top rail is the lowest supply, 1.08 V.
 .ic v(hp)=1.08 v(hn)=1.08 v(lp)=0 v(ln)=0 v(h1)=0.35 v(h2)=0.35 v(l1)=0.35 v(l2)=0.35
+* start each bias cell on its branch with current
+.ic v(xhigh.xfeed.xbias.ngate)=0.5 v(xlow.xfeed.xbias.ngate)=0.5
 
 .option method=gear reltol=1e-4
 .control

@@ -21,18 +21,20 @@ namespace eval network {
 # sets the output and the summing nodes show the input that holds it. The gain is read from
 # the op-amp's own nodes, so the DC paths don't enter it. They are resistors, not the 1 GH of
 # opamp_loop, since ngspice's transient can't take its first step with those inductors. Gate
-# leakage of tens of pA moves a node by a fraction of a millivolt through 10 Mohm.
+# leakage of tens of pA moves a node by a fraction of a millivolt through 10 Mohm. ib comes
+# from the filter's bias cell at the corner, started on its branch with current by a nodeset.
 proc network::deck {path header netlist root loads} {
     set channel [open $path w]
     puts $channel "op-amp figures in each integrator's network
 .include $header
 .include $netlist
 .include [file join $root spice ladder_caps.spice]
+.include [file join $root benches bias_feed.spice]
 .func mimside(c) {(-0.16 + sqrt(0.0256 + 6*c*1e15))/3*1e-6}
 
 .subckt network vdd vcmsrc sweep cint=1p csum=3p cload=3.4p
 rvcm vcmsrc vcm 1k
-iib vdd ib 20u
+xfeed ib vdd 0 bias_feed
 vp1 p1 0 {vdd}
 vp2 p2 0 0
 xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd 0 opamp
@@ -60,6 +62,7 @@ rcm1 cm1 t1 10meg
 ecm2 t2 0 vol='v(g2) + (v(outp) + v(outn))/2 - v(vcm)'
 rcm2 cm2 t2 10meg
 .nodeset v(sump)=0.331 v(sumn)=0.331 v(outp)=0.331 v(outn)=0.331 v(o1p)=0.382 v(o1n)=0.382 v(cm1)=0.291 v(cm2)=0.396
+.nodeset v(xfeed.xbias.ngate)=0.5
 .nodeset v(vcm)=0.3 v(ib)=0.341 v(r1)=0.387 v(g1)=0.296 v(g2)=0.365 v(t1)=0.291 v(t2)=0.396
 .nodeset v(xop.vbp1)=0.618 v(xop.vbp2)=0.618 v(xop.vcp)=0.131 v(xop.vcn)=0.503 v(xop.xcn)=0.152 v(xop.xg1)=0.140
 .nodeset v(xop.tail)=0.840 v(xop.x1p)=0.663 v(xop.x1n)=0.663 v(xop.y1p)=0.148 v(xop.y1n)=0.148 v(xop.zp)=0.382 v(xop.zn)=0.382
