@@ -10,6 +10,7 @@ opamp_loop: loop gain of the op-amp in each integrator
 * would shift the nodes by tens of mV.
 
 .include $ROOT/spice/ladder_caps.spice
+.include $ROOT/benches/bias_feed.spice
 
 * Injection amplitudes, switched between the two runs
 .param vinj=1 iinj=0
@@ -21,9 +22,12 @@ opamp_loop: loop gain of the op-amp in each integrator
 * dm, cm1 and cm2 enable the probe at the outputs, at cm1 and at cm2.
 * rst holds the weak reset switch on.
 .subckt integrator vdd vcmsrc cint=1p csum=3p cload=3.4p dm=0 cm1=0 cm2=0 rst=0
-* drive vcm through 1 kohm and feed ib from an ideal 20 uA
+* drive vcm through 1 kohm and feed ib from the filter's bias cell
+* The cell has its own supply, so that the op-amp's supply counts ib but not the cell's core.
 rvcm vcmsrc vcm 1k
-iib vdd ib 20u
+xfeed ibfeed vddbias 0 bias_feed
+vbias vddbias vdd 0
+vib ibfeed ib 0
 vp1 p1 0 {vdd}
 vp2 p2 0 0
 vrst rstg 0 {rst*vdd}
@@ -61,6 +65,8 @@ lcm2 cm2c t2 1g
 * One mismatch sample of 30 found no operating point from all nodes at 0 V. These guesses only
 * start the iteration, and a run that still finds none reads as a failure below.
 .nodeset v(sump)=0.331 v(sumn)=0.331 v(fbp)=0.331 v(fbn)=0.331 v(outp)=0.331 v(outn)=0.331 v(o1p)=0.382 v(o1n)=0.382 v(cm1c)=0.291 v(cm1o)=0.291 v(cm2c)=0.396 v(cm2o)=0.396
+* start the bias cell on its started branch, since it also has a state with no current
+.nodeset v(xfeed.xbias.ngate)=0.5
 * guess the bias and cmfb nodes too
 * With only the nodes above guessed, plain Newton fails on a mismatch sample even at 500 iterations,
 * and gmin and source stepping then take about 2800 iterations for each of the run's three operating points.
@@ -131,8 +137,20 @@ if counted < 5
 end
 echo "output_cm_offset_mv = $&cmworst"
 print v(xt1.r1) v(xt1.g1) v(xt1.g2) v(xt1.cm1c) v(xt1.cm2c) v(xt1.xop.vcp) v(xt1.xop.vcn) v(xt1.xop.tail) v(xt1.xop.x1p) v(xt1.xop.y1p)
-* take the supply current per op-amp, its bench ib included
-let iop = -1000*i(vdd)/20
+* take the supply current per op-amp, its ib included and the bias cell's core left out
+let ibsum = 0
+let ibiascell = 0
+foreach case t u r s
+  let k = 1
+  while k <= 5
+    let ibsum = ibsum + i(v.x{$case}{$&k}.vib)
+    let ibiascell = ibiascell - i(v.x{$case}{$&k}.vbias)
+    let k = k + 1
+  end
+end
+let iop = 1000*(-i(vdd) - ibiascell + ibsum)/20
+let ibua = 1e6*ibsum/20
+echo "ib_ua = $&ibua"
 echo "supply_ma_per_opamp = $&iop"
 * voltage injection run
 ac dec 20 10k 20g
