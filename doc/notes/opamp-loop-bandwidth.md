@@ -27,4 +27,61 @@ The last row raised the crossover by about 30 % at every corner that converged, 
 
 ## Still open
 
-The power row leaves room for about one more unit per driver finger. Past that, the next steps are a smaller C1 (a driver of fewer, shorter fingers once r1 has room, cmfb's first-stage caps halved) and a larger first-stage current with the load replica and the NMOS cascode bias rescaled to match.
+See the redesign below. The levers this section once listed (a smaller first-stage output node, a larger first-stage current with the replicas rescaled, more second-stage current) were all tried there.
+
+## With ib from the bias cell
+
+opamp_loop now takes ib from the filter's bias cell at its corner. These are the base of the redesign, from `signoff sim` of opamp_loop on the sizes of the first table in the op-amp's guide, one corner at a time, with no mismatch. The supply per op-amp counts its ib and not the bias cell's core.
+
+| Corner | ib | Loop unity-gain frequency | Margin, worst | DC gain | Output common mode above vcm | First-stage common mode | Supply per op-amp |
+|---|---|---|---|---|---|---|---|
+| tt | 20.3 uA | 102.0 to 106.1 MHz | 67.1 deg | 68.9 dB | 31.7 mV | 0.383 V | 2.87 mA |
+| ss_hot | 23.2 uA | 72.9 to 75.6 MHz | 67.9 deg | 62.9 dB | 48.5 mV | 0.385 V | 2.89 mA |
+| ss_cold | 12.3 uA | 72.6 to 75.5 MHz | 66.6 deg | 70.6 dB | 37.5 mV | 0.422 V | 1.55 mA |
+| ff_cold | 19.9 uA | 141.0 to 147.1 MHz | 65.9 deg | 71.8 dB | 24.2 mV | 0.373 V | 3.17 mA |
+
+At ss_cold the bias gives 61 % of tt's current and the crossover falls from 97 to 73 MHz against the ideal 20 uA, so ss_cold and ss_hot now share the slowest crossover.
+
+## Redesign trials with the bias cell
+
+Every trial below was run with opamp_loop on a scratch copy of the op-amp's netlist, ib from the bias cell, no mismatch, at ss_hot unless its row names another corner. Each changes the row named in its second column. Crossovers span the five integrators, and margins are the worst in transfer and reset. The base's multiples were first rewritten as fingers (trial A), which moved no figure by more than 0.3 MHz or 0.2 deg.
+
+| Trial | Change | Corner | Crossover | Margin | DC gain | Output above vcm | Supply | Result |
+|---|---|---|---|---|---|---|---|---|
+| A | every m= written as fingers | ss_hot | 73.1 to 75.8 MHz | 68.1 deg | 62.9 dB | 48.5 mV | 2.89 mA | kept |
+| B | tail 28 units, pair 32 fingers, second stage 60 units (16 driver fingers at 3 units, 12 cm2 fingers), Cc 19 um | ss_hot | 129.2 to 144.1 MHz | 49.4 deg | 58.2 dB | 45.3 mV | 3.96 mA | pair's drain at 0.125 V, in triode |
+| B2 | B with Cc 22 um | ss_hot | 114.5 to 123.5 MHz | 60.8 deg | 58.2 dB | | | gain short |
+| B3 | B with a 5 um nulling resistor | ss_hot | 145.2 to 172.5 MHz | 51.1 deg | 58.2 dB | | | margin short |
+| C | B with 32 PMOS cascode fingers, 4 um nulling resistor | ss_hot | 148.8 to 175.7 MHz | 43.5 deg | 62.0 dB | | | margin short |
+| C2 | C with 12 driver fingers at 4 units | ss_hot | 143.8 to 170.8 MHz | 43.2 deg | 61.0 dB | | | margin short |
+| D | C with 80 units (20 driver fingers, 20 cm2 fingers) | ss_hot | 155.7 to 179.7 MHz | 47.3 deg | 60.9 dB | 36.1 mV | 4.98 mA | margin short, power over |
+| D2 | D with Cc 22 um | ss_hot | 147.4 to 168.0 MHz | 58.2 deg | 60.9 dB | | 4.98 mA | margin short |
+| E | D2 with the driver 0.3 um long | ss_hot | 160.2 to 180.9 MHz | 62.4 deg | 60.9 dB | | 4.98 mA | power over |
+| E2 | E with 70 units (18 driver fingers, 16 cm2 fingers) | ss_hot | 156.3 to 179.3 MHz | 60.5 deg | 61.3 dB | | 4.47 mA | base of F to H |
+| F | E2 with the driver 0.25 um long and cmfb's first-stage caps halved | ss_hot | 165.3 to 188.7 MHz | 63.1 deg | 61.2 dB | | | cm1 loop never crosses unity |
+| G | E2 with the driver 0.25 um long | ss_hot | 162.8 to 185.8 MHz | 62.7 deg | 61.2 dB | 45.8 mV | 4.47 mA | |
+| G | the same | tt | 238.4 to 283.9 MHz | 54.6 deg | 67.1 dB | 31.1 mV | 4.43 mA | fails loop_dm at tt |
+| G | the same | ff_cold | 334.6 to 406.2 MHz | 46.0 deg | 69.9 dB | 23.9 mV | 4.90 mA | fails loop_dm at ff_cold |
+| G2 | G with a 4.5 um nulling resistor | ss_hot | 174.6 to 207.7 MHz | 60.8 deg | 61.2 dB | | 4.47 mA | |
+| G2 | the same | tt | 255.2 to 314.7 MHz | 50.9 deg | 67.1 dB | | 4.43 mA | fails loop_dm at tt |
+| H | G2 with the first-stage loads 2 um long | ss_hot | 171.2 to 203.4 MHz | 60.7 deg | 59.2 dB | | | cm1 loop never crosses unity |
+| K1 | G with 64 units (16 driver fingers at 3 units, 16 cm2 fingers), Cc 28 um, 3.5 um nulling resistor | ss_hot | 117.4 to 124.0 MHz | 82.6 deg | 60.7 dB | 42.0 mV | 4.16 mA | |
+| K1 | the same | tt | 186.5 to 208.7 MHz | 75.9 deg | 66.7 dB | 28.6 mV | 4.13 mA | |
+| K1 | the same | ff_cold | 288.1 to 344.8 MHz | 65.2 deg | 69.5 dB | 21.9 mV | 4.57 mA | |
+| K2 | K1 with the driver 0.4 um long and Cc 26 um | ff_cold | 263.1 to 314.6 MHz | 56.2 deg | 70.0 dB | | | margin short |
+| K3 | K1 with 12 driver fingers at 4 units and the NMOS cascode bias resistor 30 um long | ss_hot | 113.4 to 121.1 MHz | 81.3 deg | 61.3 dB | | | |
+| R1 | K1 with the load replica fed through two input-pair fingers and a 6 um resistor into the driver replica's drain | ss_hot | 111.5 to 116.5 MHz | 86.0 deg | 58.9 dB | 12.7 mV | 4.18 mA | common mode kept |
+| K4 | R1 with the NMOS cascodes 0.5 um long | ss_hot | 111.6 to 116.7 MHz | 85.8 deg | 59.9 dB | 12.6 mV | 4.18 mA | |
+| K4 | the same | ff_cold | 298.5 to 357.2 MHz | 65.4 deg | 70.0 dB | 5.3 mV | 4.58 mA | |
+| K5 | K4 with 48 PMOS cascode fingers and the PMOS cascode bias resistor 16 um long | ss_hot | 127.7 to 136.9 MHz | 79.1 deg | 62.0 dB | 12.3 mV | 4.18 mA | input pair's drain at 0.19 V |
+| K5 | the same | ff_cold | 300.4 to 364.5 MHz | 58.8 deg | 71.3 dB | 5.3 mV | 4.58 mA | margin short |
+| K8 | K5 with Cc 29 um and a 4 um nulling resistor | ff_cold | 336.2 to 422.0 MHz | 50.2 deg | 71.3 dB | | | margin short |
+| K9 | K5 with a 3 um nulling resistor | ss_hot | 113.3 to 118.2 MHz | 79.4 deg | 62.0 dB | 12.3 mV | 4.18 mA | |
+| K9 | the same | ff_cold | 256.2 to 286.7 MHz | 66.9 deg | 71.3 dB | | | |
+| K10 | K5 with a 3.25 um nulling resistor | ff_cold | 279.5 to 326.5 MHz | 63.3 deg | 71.3 dB | 5.3 mV | 4.58 mA | candidate, see Result |
+
+The trials show why 175 MHz at ss_hot is out of reach inside the power row with this topology. The crossover at ff_cold is 2.3 to 2.6 times that at ss_hot (the weak-inversion pair's gm goes as its current over temperature, and the bias gives ff_cold 86 % of ss_hot's current at 59 % of its absolute temperature, with best-case against worst-case capacitors on top). Every design that crossed 175 MHz at ss_hot (C, D, E, G, G2) put tt or ff_cold far under 60 degrees. The margin at the fast corner therefore sets the Miller capacitor, and the second pole at ff_cold would have to sit near 800 MHz for ss_hot to reach 175 MHz. A bias whose current tracks absolute temperature would narrow this spread only between ss_hot and ss_cold (see the note on the bias's temperature law), not between ss_hot and ff_cold, whose resistor corners differ.
+
+## Result
+
+Trial K10 is the candidate. The schematic still holds the sizes of the op-amp's guide, because the drawn core's generator does not yet place K10's two new replica devices and its finger counts, and the whole filter has not been run on it. From `signoff sim` of opamp_loop with ib from the bias cell and no mismatch, its loops cross at 184.6 to 201.8 MHz at tt, 120.2 to 125.9 MHz at ss_hot, 113.6 to 120.0 MHz at ss_cold and 280.3 to 326.5 MHz at ff_cold, with 73.4, 79.6, 77.3 and 63.3 degrees of worst margin, 68.6, 62.0, 70.8 and 71.3 dB of DC gain, and 4.13 mA per op-amp at tt, ib included. The 30 mismatch samples at tt gave a worst differential margin of 68.2 degrees, a worst common-mode margin of 85.3 degrees and an output common mode 6.5 to 26.5 mV above vcm. The crossover at ss_hot rose by 65 %, and stays short of 175 MHz. The five op-amps draw about 1.26 mA more each than before at tt, about 7.6 mW more for the whole filter, which puts it near 25.6 mW against the 28 mW that leaves 2 mW of the power row spare. That figure is estimated from the bench's supply and was not run on the whole filter. A copy of ladder_settling with the schematic core in I3 and K10 in every integrator gave 7.90 % at ss_hot against 8.16 %, so the coupled settling hardly follows the single loops' crossover, and what else sets it was not measured.
