@@ -163,7 +163,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - Common-mode rows against the reference, rows on vcm's DC shift and its ripple, the output common mode at vcm.
      - filter_impulse (rows vcm_shift and vcm_ripple), filter_thd (row swing_cm against the reference), a copy of switch_time at the filter's levels
-     - open: vcm's ripple is cut from 90.5 mV to under 10 mV by dummy switches and decoupling, but its DC shift (5 to 27 mV) and the output common mode against the reference stay unmet until the op-amp's output offset is mended; switch_time at the filter's levels misses at ss_cold (the note on slow switches at ss_cold)
+     - open: vcm's ripple is cut from 90.5 mV to under 10 mV by dummy switches and decoupling, but its DC shift (5 to 27 mV) and the output common mode against the reference stay unmet until the op-amp's output offset is mended; switch_time at the filter's levels misses at ss_cold (the note on slow switches at ss_cold); the op-amp's candidate K10 holds its output 5 to 18 mV above vcm in opamp_loop against 24 to 49 mV, still over the 3 mV of vcm_shift, and was not run in the whole filter (the note on the loop bandwidth)
    * - L3
      - The model held one typed window for both phases, no switch resistance and no ADC load.
      - serious
@@ -175,7 +175,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - serious
      - Every multiple device with fingers or separate instances, the replicas sized for the output's budget.
      - opamp_loop's 30 samples (row output_cm_mismatch)
-     - open: left for the op-amp's redesign; output_cm_mismatch is still unmet at 51.1 mV
+     - open: output_cm_mismatch is 48.9 mV at its worst of 30 samples at tt with ib from the bias cell (``signoff sim`` of opamp_loop, 2026-12-24); the op-amp's candidate K10, with every multiple device written with fingers and a replica drain for the output common mode, gives 26.5 mV at its worst on the same bench, and waits for its drawn core and the whole filter's runs (the note on the loop bandwidth)
    * - L5
      - clkgen's paths from clk to the two phase gates differ by one inverter, a -35 ps systematic skew.
      - minor
@@ -192,7 +192,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - The op-amp's block benches feed ib from an ideal 20 uA, while the filter's bias gives 12.2 to 22.9 uA over the corners.
      - serious
      - Every block bench takes ib from the bias cell, and the bias is designed for what the op-amps need.
-     - opamp_loop, core_loop, filter_noise and the model's characterisation with the bias cell
-     - open: left for the op-amp's redesign
+     - opamp_loop, core_loop, opamp_rails, filter_noise and the model's characterisation with the bias cell
+     - open: every block bench now takes ib from the bias cell at its corner through benches/bias_feed.spice (``signoff sim`` of opamp_loop, core_loop, opamp_rails and filter_noise at every corner, 2026-12-24, and the note on the block benches' ideal bias); at ss_cold the drawn core's loop crosses at 68.8 MHz against 91.9 MHz, every loop row holds, model_f3db at ss_cold moves from 0.72 % to 0.47 %, and snr at ss_hot falls to 49.98 dB against 50 dB, now pending; the bias keeps its constant-gm law, since a law that follows absolute temperature narrows only the spread between ss_hot and ss_cold (the note on the bias's temperature law)
 
 Findings S1 to S3 come from a second reading of the plan, D1 to D6 from its review of the drawn core, the model and the logic, and L1 to L7 from a review of the landed filter against an ideal bilinear elliptic.
