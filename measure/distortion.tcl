@@ -3,15 +3,21 @@
 source [file join [file dirname [info script]] spectrum.tcl]
 
 # Read the arguments
-# The small-tone record and its input ratio are optional and come as a pair.
+# The small-tone record and its input ratio are optional and come as a pair, with the small
+# record's own start after them when the small tone follows the full-scale one in the same run.
 set usage {waveform start period count bin}
 if {[llength $argv] == 7} {
     lappend usage small ratio
+} elseif {[llength $argv] == 8} {
+    lappend usage small ratio small_start
 }
 set arguments [spectrum::post_arguments $argv $usage]
-lassign $arguments name start period count bin small ratio
+lassign $arguments name start period count bin small ratio small_start
 if {$small ne ""} {
     set small [spectrum::run_path $small]
+}
+if {$small_start eq ""} {
+    set small_start $start
 }
 
 # Measure the full-scale record
@@ -28,8 +34,8 @@ if {[catch {
 
 # Measure the small-tone record
 # Compare the two gains at the tone, scaled by the ratio of the input amplitudes.
-# The small record is one period of the tone from the same start, since only its
-# fundamental is read, so its run can stop that much sooner.
+# The small record is one period of the tone from its own start, since only its
+# fundamental is read.
 if {$small ne ""} {
     if {[catch {
         if {![string is double -strict $ratio] || $ratio <= 0} {
@@ -38,7 +44,10 @@ if {$small ne ""} {
         if {$count % $bin != 0} {
             error "a record of $count samples holds no whole period of bin $bin"
         }
-        set small_record [spectrum::sample [spectrum::read_wave $small] $start $period [expr {$count / $bin}]]
+        if {![string is double -strict $small_start] || $small_start < 0} {
+            error "small start $small_start is not a time"
+        }
+        set small_record [spectrum::sample [spectrum::read_wave $small] $small_start $period [expr {$count / $bin}]]
         set small_amplitude [spectrum::tone_amplitude $small_record 1]
         if {$small_amplitude <= 0 || $amplitude <= 0} {
             error "no tone in bin $bin"

@@ -116,6 +116,33 @@ test arguments-short {a small record with no ratio fails} -body {
     exec tclsh $script large.txt 1e-9 12.5e-9 96 4 small.txt
 } -returnCodes error -match glob -result {*usage*}
 
+puts "distortion: the small record from its own start"
+test small-own-start {a small tone that follows the full-scale one in the same record reads from its own start} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set both [held_tone [file join $folder both.txt] 0.3 0.0 100 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $both 10 301e-9]
+    list [expr {abs([figure $output small_vpp] - 0.06) < 1e-6}] [expr {abs([figure $output gain_error_db]) < 1e-6}]
+} -result {1 1}
+
+test small-own-start-ignored {the same record read from the full-scale start reads the full tone, 20 dB off} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set both [held_tone [file join $folder both.txt] 0.3 0.0 100 0.03]
+    set output [exec tclsh $script $large 1e-9 12.5e-9 96 4 $both 10 1e-9]
+    expr {abs([figure $output gain_error_db] + 20.0) < 1e-6}
+} -result 1
+
+test small-start-garbled {a small start that is not a time fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set both [held_tone [file join $folder both.txt] 0.3 0.0 100 0.03]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 $both 10 later
+} -returnCodes error -match glob -result {*not a time*}
+
+test small-start-late {a small start whose period runs past the record fails} -body {
+    set large [held_tone [file join $folder large.txt] 0.3]
+    set both [held_tone [file join $folder both.txt] 0.3 0.0 100 0.03]
+    exec tclsh $script $large 1e-9 12.5e-9 96 4 $both 10 1000e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
 puts "distortion: double-sampling image"
 
 # Held samples with a phase-alternating gain

@@ -100,3 +100,55 @@ It moves the attenuation at 1.25 fc by 0.15 dB and vcm's ripple by 0.15 mV, so i
 ### What is left
 
 The whole filter's transient is about 33 CPU minutes a run at this machine's speed, against the 8 minutes of the plan, and the dummies are a fifth of it. The levers left change the bench or the design, not the simulator: filter_thd's two tones sharing one start-up, the sequencer's kit cells stopped after ready, and the dummies driven so that their edges fall with the switches' edges. The last is a change to the ladder. A short run of it, with each dummy gated straight by the other phase and its inverter left out, took 93404 iterations, between the design's 105986 and the 85530 with no dummies, but vcm's ripple from 1 to 1.39 us rose from 8.24 to 19.3 mV, since the dummies then close 0.3 to 0.4 ns after the switches open. It needs its own trial with the ripple and shift at every corner.
+
+## Toward 25 minutes a run
+
+The longest runs are the whole filter's transients, so each lever below was first measured on a short run and only then on filter_thd at tt. filter_thd's run of 2421213 in CI took 75.6 minutes at tt, 50 for the full-scale tone's 3.8 us and 26 for the small tone's 2.9 us, with 57535 and 43622 accepted time points. The start-up to ready at 0.9 us holds 13614 of them in each tone, as many a microsecond as the running filter.
+
+### Short runs
+
+Each short run is filter_thd's full-scale deck from the CI run of 2421213 at tt, stopped at 1.2 us, 0.3 us after ready, and run alone with ngspice-45 in batch on 2026-12-24 with `rusage` at 0.9 us and at the end. One change at a time is made on a scratch copy. The machine ran 5 to 8 other simulations on its 8 cores, so the iteration counts are the figures to trust, and CPU seconds compare only runs made the same hour.
+
+| Run | Newton iterations to 0.9 us | to 1.2 us | Accepted points to 1.2 us | Rejected | Transient CPU s to 1.2 us | Output against the CI run, 0.95 to 1.19 us |
+|---|---|---|---|---|---|---|
+| Deck of 2421213, as in CI | not read | not read | 18158 in the CI run | not read | not read | the same deck |
+| Sequencer as three ideal sources at the kit cells' times | 60804 | 80697 | 18174 | 5742 | 354.8 | 0.029 mV rms, 0.023 mV at most at the sampling instants |
+| Sequencer's synthesised netlist co-simulated with Icarus through d_cosim | 60958 | 80829 | 18184 | 5762 | 347.3 | 0.029 mV rms, 0.022 mV at most at the sampling instants |
+
+The short run of the CI deck itself, with a 0 V source in the sequencer's supply to read its current, was started in the same hour as the others and had not ended after 40 CPU minutes, against 6 for the other two, so its counts are not in the table. The CI run's own waveform gives its accepted points to 1.2 us.
+
+Taking the sequencer's 448 kit-cell transistors out changes neither the time points nor the iterations a point, so the kit cells add no edges of their own for the time step to follow. They cost only their evaluation at every Newton iteration, which is where the saving lies. It follows that a clock gate after ready, which keeps the 448 transistors in the matrix and only stills them, can save little, and it was not run. The co-simulated netlist costs as much as ideal sources.
+
+Co-simulation needs `set xtrtol=7` before the tran line. Without it ngspice cuts trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which changes the time grid of every run. The input bridge is delayed by 0.175 ns and d_cosim's output by 1 ps, so that ready crosses 0.6 V at 0.900306 us against the kit cells' 0.900301 us.
+
+### filter_thd's two tones in one run
+
+The small tone now follows the full-scale record in the same run. The deck keeps the full-scale source as it is and adds a behavioural source in series on each side, exactly 0 V up to 3.8 us, that takes the tone down to a tenth over one tone period under a raised-cosine envelope. The smooth envelope excites little of the filter's own ringing. The small record starts at 4.8 us, 0.7 us after the envelope ends, and runs for one tone period, so the run stops at 5.1 us against 3.8 us and 2.9 us for the two runs before. That is 5.1 us of transient and one start-up against 6.7 us and two, 24 % fewer time points. The full-scale part of the run, up to 3.8 us, is the same circuit as before.
+
+`measure/distortion.tcl` takes the small record's start as an eighth argument, so that filter_thd can read both records from the one waveform file.
+
+### Runs of filter_thd at tt
+
+| Run | State | Transient | Result |
+|---|---|---|---|
+| Two tones in one run, kit-cell sequencer, `signoff sim signoff/sawladder.toml filter_thd --corner tt` on a scratch copy of the project | stopped by hand after 42 CPU minutes, at an unknown point of its 5.1 us, to free its core | 5.1 us | none |
+| Two tones in one run, sequencer co-simulated, model not run, same command on a second scratch copy | ended | 5.1 us, 337955 iterations, 77155 accepted and 25007 rejected points, 1541 CPU s | 25.8 minutes for the bench against 75.6 in CI |
+
+The co-simulated run of both tones took 25.8 minutes on 2026-12-24, against 75.6 for filter_thd at tt in the CI run of 2421213, which also ran the model beside it. The table compares its figures with that CI run.
+
+| Figure | CI run of 2421213 | Two tones in one run, co-simulated | Change | Allowed |
+|---|---|---|---|---|
+| ready_us | 0.900301 | 0.900321 | +0.02 ns | |
+| power_mw | 18.2811 | 18.2738 | -0.040 % | 0.05 % |
+| output_cm_offset_mv | 42.7679 | 42.7605 | -0.007 mV | 0.1 mV |
+| thd_dbc | -85.757 | -85.892 | -0.135 dB | 0.02 dB, missed |
+| image_dbc | -95.0714 | -95.0475 | +0.024 dB | 0.02 dB, missed |
+| tone_vpp | 0.591543 | 0.591543 | 0 | 0.1 mV |
+| small_vpp | 0.0591522 | 0.0591551 | +0.003 mV | 0.1 mV |
+| gain_error_db | 0.0003 | -0.0001 | -0.0004 dB | 0.02 dB |
+
+The power falls by the sequencer's own supply current, about 7 uW, which the co-simulated logic no longer draws. The THD and the image miss the allowed move. At -85.8 dBc a move of 0.135 dB is a change of about 0.25 uV in harmonics of a 0.59 V tone, the size of the numerical error that a different time grid brings, but this run alone can't tell the co-simulation's share from the grid's. The run of both tones with the kit cells, which would separate them, did not end.
+
+### What is left
+
+The sequencer's co-simulation and the two tones in one run are the two levers measured here. Neither is in the benches yet, since the THD and image moved by more than the allowed 0.02 dB and the kit-cell run that would tell the two levers apart did not end. Co-simulation changes what the whole-filter benches simulate, since the sequencer's supply current then leaves the power row, and that needs its own decision and a reading of the kit cells' current. The dummies' inverters, the other lever of weight, are a change to the ladder.
