@@ -119,7 +119,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. Every block bench passed its rows at every crossing except ladder_settling, which misses coupled_settling at all three corner crossings. The whole filter was not run at its five crossings. Both stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's state at the crossings.
 
 ## Run time
 
@@ -155,9 +155,9 @@ The whole `.ci/run` took 114.0 minutes on 8 cores, of which the specification's 
 | `flow/` | the sequencer's place and route through the kit's stock OpenROAD flow |
 | `model/` | the filter's real-number SystemVerilog model, its parameter file and its runner |
 | `sweep/` | the configuration that `make sweep` runs the model's corner sweep with |
-| `benches/` | the benches that `signoff` runs, and the characterisation and whole-filter procedures that the model benches share |
+| `benches/` | the benches that `signoff` runs, the bias feed that the block benches share, and the characterisation and whole-filter procedures that the model benches share |
 | `measure/` | the response, distortion and noise measurements the benches use |
-| `crossings/` | the crossings script that `make crossings` runs |
+| `crossings/` | the crossings script that `make crossings` runs, its library, the phase-end record reader for the duty crossings and the findings its page includes |
 | `scripts/` | the tables of results and run times in this page, and the sweep's page |
 | `signoff/` | the two configurations, their locked limits and the pending list |
 | `tests/` | the tcltest suites, their cases and the planted faults |
