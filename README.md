@@ -119,7 +119,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's state at the crossings.
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's misses at ss_bcs and the duty crossings it was not run at.
 
 ## Run time
 

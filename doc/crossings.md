@@ -75,9 +75,30 @@ Each corner crossing's configuration includes `signoff/sawladder.toml` and adds 
 | clkgen | clkgen_edges | duty47 | clock_clear_gap | 0.0439277 ns (at least 0) at tt duty=0.47 | pass | `signoff sim signoff/sawladder.toml clkgen_edges --corner tt --at duty=0.47 --samples 0 -j 1 --out build/crossings/runs/duty47.clkgen_edges`, commit 8a4dd20, 2026-12-24 |
 | clkgen | clkgen_edges | duty53 | clock_window | 11.2882 ns (at least 11) at tt duty=0.53 | pass | `signoff sim signoff/sawladder.toml clkgen_edges --corner tt --at duty=0.53 --samples 0 -j 1 --out build/crossings/runs/duty53.clkgen_edges`, commit 8a4dd20, 2026-12-24 |
 | clkgen | clkgen_edges | duty53 | clock_clear_gap | 0.0439277 ns (at least 0) at tt duty=0.53 | pass | `signoff sim signoff/sawladder.toml clkgen_edges --corner tt --at duty=0.53 --samples 0 -j 1 --out build/crossings/runs/duty53.clkgen_edges`, commit 8a4dd20, 2026-12-24 |
-| sawladder | filter_thd | ff_hot_low | thd_dbc | not finished | not measured | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
-| sawladder | filter_thd | ss_bcs | thd_dbc | not finished | not measured | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
-| sawladder | filter_thd | ff_wcs | thd_dbc | not finished | not measured | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | thd | -70.2151 dBc (at most -55) at ff_hot_low | pass | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | power | 24.1642 mW (at most 30) at ff_hot_low | pass | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | swing_gain | -0.001 dB (at least -0.1, at most 0.1) at ff_hot_low | pass | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | swing_thd | -70.2151 dBc (at most -50) at ff_hot_low | pass | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | swing_cm | 55.2155 mV (at least -30, at most 30) at ff_hot_low | miss | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | model_thd | 1 of 1 runs gave no value: at ff_hot_low, no line 'thd_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ff_hot_low.filter_thd/spec/filter_thd/ff_hot_low/command.log | not measured | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | image_no_mismatch | -77.8938 dBc (at most -60) at ff_hot_low | pass | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_hot_low | image_agreement | 1 of 1 runs gave no value: at ff_hot_low, no line 'image_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ff_hot_low.filter_thd/spec/filter_thd/ff_hot_low/command.log | not measured | `signoff sim build/crossings/ff_hot_low.toml filter_thd --corner ff_hot_low --samples 0 -j 1 --out build/crossings/runs/ff_hot_low.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | thd | -23.5908 dBc (at most -55) at ss_bcs | miss | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | power | 20.4365 mW (at most 30) at ss_bcs | pass | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | swing_gain | 0.0006 dB (at least -0.1, at most 0.1) at ss_bcs | pass | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | swing_thd | -23.5908 dBc (at most -50) at ss_bcs | miss | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | swing_cm | 48.0707 mV (at least -30, at most 30) at ss_bcs | miss | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | model_thd | 1 of 1 runs gave no value: at ss_bcs, no line 'thd_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ss_bcs.filter_thd/spec/filter_thd/ss_bcs/command.log | not measured | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | image_no_mismatch | -43.4659 dBc (at most -60) at ss_bcs | miss | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ss_bcs | image_agreement | 1 of 1 runs gave no value: at ss_bcs, no line 'image_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ss_bcs.filter_thd/spec/filter_thd/ss_bcs/command.log | not measured | `signoff sim build/crossings/ss_bcs.toml filter_thd --corner ss_bcs --samples 0 -j 1 --out build/crossings/runs/ss_bcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | thd | -86.7305 dBc (at most -55) at ff_wcs | pass | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | power | 18.3279 mW (at most 30) at ff_wcs | pass | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | swing_gain | 0.0004 dB (at least -0.1, at most 0.1) at ff_wcs | pass | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | swing_thd | -86.7305 dBc (at most -50) at ff_wcs | pass | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | swing_cm | 35.3223 mV (at least -30, at most 30) at ff_wcs | miss | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | model_thd | 1 of 1 runs gave no value: at ff_wcs, no line 'thd_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ff_wcs.filter_thd/spec/filter_thd/ff_wcs/command.log | not measured | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | image_no_mismatch | -96.7779 dBc (at most -60) at ff_wcs | pass | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
+| sawladder | filter_thd | ff_wcs | image_agreement | 1 of 1 runs gave no value: at ff_wcs, no line 'image_error_db = number' was printed (only: ready_us, power_mw, output_cm_offset_mv, thd_dbc, image_dbc, tone_vpp, small_vpp, gain_error_db); see build/crossings/runs/ff_wcs.filter_thd/spec/filter_thd/ff_wcs/command.log | not measured | `signoff sim build/crossings/ff_wcs.toml filter_thd --corner ff_wcs --samples 0 -j 1 --out build/crossings/runs/ff_wcs.filter_thd`, commit 8a4dd20, 2026-12-24 |
 | sawladder | filter_thd | duty47 | thd_dbc | not run | not measured | `signoff sim build/crossings/duty47.toml filter_thd --corner tt --samples 0 -j 1 --out build/crossings/runs/duty47.filter_thd` |
 | sawladder | filter_thd | duty53 | thd_dbc | not run | not measured | `signoff sim build/crossings/duty53.toml filter_thd --corner tt --samples 0 -j 1 --out build/crossings/runs/duty53.filter_thd` |
 
@@ -99,9 +120,9 @@ filter_thd, from each run's own log:
 
 | Crossing | thd_dbc | gain_error_db | image_dbc | power_mw | output_cm_offset_mv |
 |---|---|---|---|---|---|
-| ff_hot_low | not finished | not finished | not finished | not finished | not finished |
-| ss_bcs | not finished | not finished | not finished | not finished | not finished |
-| ff_wcs | not finished | not finished | not finished | not finished | not finished |
+| ff_hot_low | -70.22 | -0.001 | -77.89 | 24.16 | 55.22 |
+| ss_bcs | -23.59 | 0.0006 | -43.47 | 20.44 | 48.07 |
+| ff_wcs | -86.73 | 0.0004 | -96.78 | 18.33 | 35.32 |
 | duty47 | not run | not run | not run | not run | not run |
 | duty53 | not run | not run | not run | not run | not run |
 
