@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF OPEN for sawladder, with exactly the rows of `signoff/pending` failing, and SIGNOFF PASS for intcore. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
+Every figure below comes from `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF FAIL for sawladder, because the image bench could not run. Its op-amp networks now take ib from the bias cell, and the bench did not name that cell, so the planted twin_capacitor fault had no passing image row to be caught by. Commit 7d99f84 names the cell, and the image rows below come from `signoff sim` of image at tt on 7d99f84. Every other row that failed is on `signoff/pending`. intcore ended in SIGNOFF PASS. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
 The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
@@ -46,11 +46,11 @@ The Source column says what the bench simulates. "filter, I3 extracted" is the w
 | atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
 | thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
-| snr | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
-| loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
-| loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
+| snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
+| loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
+| loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.304 | -0.492 | 0.719 | 0.361 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.309 | -0.225 | 0.466 | 0.361 | met |
 
 The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
@@ -66,10 +66,10 @@ The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs t
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
 | clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
-| rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
+| rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.528 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.521 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -85,14 +85,14 @@ Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch 
 
 | Row | Limit | Figure over 30 samples | State |
 |---|---|---|---|
-| loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
-| loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
-| output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
+| loop_dm_mismatch | 60 deg or more | 65.91 (sample 14) | met |
+| loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
+| output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
 | clock_skew, sigma | 10 ps or less | 5.773 ps | met |
 | clock_skew_mean | within 10 ps | -2.586 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
-| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc), signoff sim of image at 7d99f84 | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19), signoff sim of image at 7d99f84 | met, gates nothing |
 
 ### The drawn core alone
 
@@ -100,10 +100,10 @@ Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch 
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| core_loop | 60 deg or more | extracted | 64.96 | 65.16 | 67.58 | 63.81 | met |
-| core_loop_cm1 | 45 deg or more | extracted | 93.02 | 80.79 | 77.95 | 94.22 | met |
-| core_loop_cm2 | 45 deg or more | extracted | 117.5 | 98.55 | 96.44 | 120.5 | met |
-| core_loop_reset | 60 deg or more | extracted | 64.90 | 65.12 | 67.53 | 63.73 | met |
+| core_loop | 60 deg or more | extracted | 65.06 | 65.97 | 64.59 | 63.78 | met |
+| core_loop_cm1 | 45 deg or more | extracted | 92.84 | 70.45 | 89.45 | 94.24 | met |
+| core_loop_cm2 | 45 deg or more | extracted | 117.4 | 86.50 | 110.1 | 120.5 | met |
+| core_loop_reset | 60 deg or more | extracted | 65.00 | 65.93 | 64.52 | 63.71 | met |
 
 The core is 657 um by 176 um, 0.115 mm2.
 
@@ -123,24 +123,24 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
+The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
 
-The whole `.ci/run` took 114.0 minutes on 8 cores, of which the specification's rows took 92.4 minutes and the three planted faults 16.8. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. The whole-filter transients run about twice as long as in the CI run of 33c72e8 (filter_thd 66 to 76 minutes a corner against 33 to 37). Short runs of filter_impulse's deck put 28 % of that on vcm's dummy switches and the four inverters that drive them, which add time points at every clock edge, and under 1 % each on the second ADC sampler and vcm's NMOS decoupling. The rest is the machine's speed, which varies by about two between CI runs. The note on CI's run time gives the runs and the fixes so far, and `signoff/pending` lists the rest under run_time.
+The whole `.ci/run` took 84 minutes on 8 cores, of which the specification's rows took 71.1 minutes and the three planted faults 9.3. image failed in that run after its clock and switch decks, so its 27.3 minutes are short of a whole run, which took 62.2 minutes in the CI run of 2421213. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. filter_thd takes 55 to 61 minutes a corner. Short runs put 28 % of the whole filter's time points on vcm's dummy switches and their four inverters, and a trial of filter_thd with both tones in one run and the sequencer co-simulated took 25.8 minutes at tt but moved the THD by 0.135 dB, so it was not kept. The note on CI's run time gives the runs, and `signoff/pending` lists the rest under run_time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias_startup | 0.4 | 0.3 | 0.3 | 0.3 |
-| clkgen_edges | 1.0 | 0.9 | 1.0 | 0.9 |
-| clock_skew | 24.9 |  |  |  |
+| bias_startup | 0.2 | 0.2 | 0.2 | 0.2 |
+| clkgen_edges | 0.7 | 0.8 | 0.7 | 0.7 |
+| clock_skew | 21.6 |  |  |  |
 | ctrl_bench | 0.0 |  |  |  |
-| ctrl_flow | 1.5 |  |  |  |
-| filter_impulse | 49.8 | 48.5 | 52.5 | 52.0 |
-| filter_noise | 0.1 | 0.1 | 0.1 | 0.1 |
-| filter_thd | 75.6 | 66.0 | 70.0 | 69.0 |
-| image | 62.2 |  |  |  |
-| ladder_settling |  | 5.8 |  |  |
-| opamp_loop | 6.5 | 0.2 | 1.0 | 0.4 |
-| opamp_rails | 1.1 | 1.1 | 0.9 | 1.3 |
+| ctrl_flow | 0.9 |  |  |  |
+| filter_impulse | 36.6 | 34.0 | 37.4 | 37.9 |
+| filter_noise | 0.5 | 0.1 | 0.1 | 0.2 |
+| filter_thd | 61.1 | 55.4 | 60.2 | 60.1 |
+| image | 27.3 |  |  |  |
+| ladder_settling |  | 5.5 |  |  |
+| opamp_loop | 10.3 | 0.3 | 0.3 | 0.3 |
+| opamp_rails | 1.2 | 1.2 | 1.2 | 1.5 |
 | switch_time |  | 0.0 | 0.0 |  |
 | twin_ratio | 0.1 |  |  |  |
 

@@ -82,7 +82,7 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each figure comes from `.ci/run` on a clean clone of commit 2421213 on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
+Each figure comes from `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below), except the image rows. image could not run there, since its bench did not name the bias cell that its op-amp networks now take ib from, and its rows come from `signoff sim` of image at tt on commit 7d99f84. The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
 The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -97,13 +97,13 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 | atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
 | thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
-| snr | 50 dB or more | schematic | 50.66 | 50.10 | 52.01 | 51.05 | met |
-| loop_dm | 60 deg or more | schematic | 67.05 | 67.07 | 69.72 | 65.88 | met |
-| loop_cm | 45 deg or more | schematic | 93.59 | 84.42 | 81.14 | 94.23 | met |
+| snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
+| loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
+| loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.304 | -0.492 | 0.719 | 0.361 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.309 | -0.225 | 0.466 | 0.361 | met |
 
-ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains.
+ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains. Each op-amp there takes ib from the filter's bias cell at the corner, so at ss_hot it runs at 22.9 uA.
 
 ### The project's rows
 
@@ -119,10 +119,10 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
 | clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
-| rails_start | 50 mV or less | schematic | 28.81 | 36.05 | 40.95 | 23.41 | met |
+| rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.528 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.521 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -136,14 +136,14 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 
 | Row | Limit | Figure over 30 samples | State |
 |---|---|---|---|
-| loop_dm_mismatch | 60 deg or more | 64.33 (sample 26) | met |
-| loop_cm_mismatch | 45 deg or more | 92.80 (sample 23) | met |
-| output_cm_mismatch | within 30 mV | 51.12 (sample 24) | missed |
+| loop_dm_mismatch | 60 deg or more | 65.91 (sample 14) | met |
+| loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
+| output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
 | clock_skew, sigma | 10 ps or less | 5.773 ps | met |
 | clock_skew_mean | within 10 ps | -2.586 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
-| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.000195 (-74.2 dBc) | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.000165 (-75.7 dBc, sample 19) | met, gates nothing |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc), signoff sim of image at 7d99f84 | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19), signoff sim of image at 7d99f84 | met, gates nothing |
 
 ### Drawn core
 
@@ -151,10 +151,10 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell. DRC shows
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| core_loop | 60 deg or more | extracted | 64.96 | 65.16 | 67.58 | 63.81 | met |
-| core_loop_cm1 | 45 deg or more | extracted | 93.02 | 80.79 | 77.95 | 94.22 | met |
-| core_loop_cm2 | 45 deg or more | extracted | 117.5 | 98.55 | 96.44 | 120.5 | met |
-| core_loop_reset | 60 deg or more | extracted | 64.90 | 65.12 | 67.53 | 63.73 | met |
+| core_loop | 60 deg or more | extracted | 65.06 | 65.97 | 64.59 | 63.78 | met |
+| core_loop_cm1 | 45 deg or more | extracted | 92.84 | 70.45 | 89.45 | 94.24 | met |
+| core_loop_cm2 | 45 deg or more | extracted | 117.4 | 86.50 | 110.1 | 120.5 | met |
+| core_loop_reset | 60 deg or more | extracted | 65.00 | 65.93 | 64.52 | 63.71 | met |
 
 ### Unmet rows
 
