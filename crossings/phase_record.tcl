@@ -48,20 +48,8 @@ proc phase_record::write {folder name edge duty {period 25e-9}} {
     # Interpolate each sample
     set lines {}
     set index 0
-    set top [expr {[llength $times] - 1}]
     while {[set time [source_time $edge $duty $period $k]] <= $last} {
-        while {$index < $top - 1 && [lindex $times [expr {$index + 1}]] < $time} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        if {$t1 == $t0} {
-            set value $v1
-        } else {
-            set value [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
+        lassign [spectrum::interpolate $times $values $index $time] index value
         lappend lines [format "%.12e %.12e" [expr {$edge + $k * $half}] $value]
         incr k
     }

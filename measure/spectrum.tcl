@@ -68,23 +68,29 @@ proc spectrum::sample {wave start period count} {
     }
     set samples {}
     set index 0
-    set last [expr {[llength $times] - 1}]
     for {set n 0} {$n < $count} {incr n} {
-        set time [expr {$start + $n * $period}]
-        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        if {$t1 == $t0} {
-            lappend samples $v1
-        } else {
-            lappend samples [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
+        lassign [interpolate $times $values $index [expr {$start + $n * $period}]] index value
+        lappend samples $value
     }
     return $samples
+}
+
+# Interpolate at one time
+# Moves index on to the interval that holds time and returns that index and the value there,
+# so that rising times cost one pass over the waveform.
+proc spectrum::interpolate {times values index time} {
+    set last [expr {[llength $times] - 1}]
+    while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} {
+        incr index
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return [list $index $v1]
+    }
+    list $index [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # DFT at one frequency
