@@ -104,10 +104,14 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 LAST := $(lastword $(RUNS))
 BESIDE := $(filter-out $(LAST),$(RUNS))
 
+# Each run's CPU time is read from /proc by scripts/cputime.tcl while the runs go on, and the
+# table of CPU minutes is printed at the end.
 signoff: netlists layout
 	@echo "pending rows:"; cat signoff/pending
 	@mkdir -p build/logs
-	@status=0; pids=""; \
+	@rm -f build/cputime.stop build/cputime.txt
+	@tclsh scripts/cputime.tcl watch $$$$ build/cputime.txt build/cputime.stop & watcher=$$!; \
+	status=0; pids=""; \
 	for config in $(BESIDE); do \
 		echo "signoff run $$config, logged in build/logs/$$(basename $$config .toml).log"; \
 		signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -117,6 +121,12 @@ signoff: netlists layout
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BESIDE); do \
 		echo "signoff run $$config:"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	touch build/cputime.stop; wait $$watcher || status=1; \
+	for config in $(RUNS); do \
+		echo "CPU minutes of $$config:"; \
+		tclsh scripts/runtimes.tcl --cpu build/cputime.txt build/signoff/$$(basename $$config .toml)/spec \
+			tt ss_hot ss_cold ff_cold || status=1; \
 	done; \
 	exit $$status
 

@@ -1,0 +1,203 @@
+# CPU time of the sign-off runs
+
+# Polls /proc while the sign-off runs go on and keeps every descendant process's own user and
+# system time with the run folder it works for. A process's run folder is its SIGNOFF_DIR, which
+# signoff gives command benches and their children, or else its working folder, where signoff
+# starts a plain deck. A process loses at most one poll interval of time at its end, and one
+# that starts and ends between two polls is not seen.
+
+namespace eval cputime {
+    # Read the kernel's clock tick, 100 a second on Linux
+    variable hertz 100
+}
+
+# Parse one stat line
+# Returns a dict of pid, ppid, ticks (own user plus system time) and start (the start time that
+# with the pid names one process). The command name may hold spaces and parentheses, so the
+# fields are read after its last closing parenthesis.
+proc cputime::parse_stat {text} {
+    if {![regexp {^\s*(\d+)\s+\(} $text -> pid]} {
+        error "garbled stat line: no pid"
+    }
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "garbled stat line of $pid: no command name"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$close + 1}] end]]
+    if {[llength $fields] < 20} {
+        error "garbled stat line of $pid: [llength $fields] fields after the name"
+    }
+    # Take utime and stime, the 14th and 15th fields, without the children's
+    set ppid [lindex $fields 1]
+    set utime [lindex $fields 11]
+    set stime [lindex $fields 12]
+    set start [lindex $fields 19]
+    foreach value [list $ppid $utime $stime $start] {
+        if {![string is entier -strict $value]} {
+            error "garbled stat line of $pid: $value is no count"
+        }
+    }
+    return [dict create pid $pid ppid $ppid ticks [expr {$utime + $stime}] start $start]
+}
+
+# Read a run folder
+# Takes SIGNOFF_DIR from the process's environment, else its working folder. Returns an empty
+# string when neither can be read, as for a process that has just ended.
+proc cputime::folder {proc_root pid} {
+    set environment [file join $proc_root $pid environ]
+    if {![catch {open $environment r} channel]} {
+        fconfigure $channel -translation binary
+        set text [read $channel]
+        close $channel
+        foreach entry [split $text \0] {
+            if {[string match SIGNOFF_DIR=* $entry]} {
+                return [string range $entry 12 end]
+            }
+        }
+    }
+    if {[catch {file readlink [file join $proc_root $pid cwd]} path]} {
+        return ""
+    }
+    return $path
+}
+
+# Read every process
+# Returns a dict from pid to its parsed stat line. A process that ends while it is read is left
+# out. A stat line that can't be parsed is an error.
+proc cputime::snapshot {proc_root} {
+    set processes [dict create]
+    foreach path [glob -nocomplain -directory $proc_root -types d {[0-9]*}] {
+        set pid [file tail $path]
+        if {![string is entier -strict $pid]} {
+            continue
+        }
+        if {[catch {open [file join $path stat] r} channel]} {
+            continue
+        }
+        set status [catch {read $channel} text]
+        catch {close $channel}
+        if {$status || $text eq ""} {
+            continue
+        }
+        dict set processes $pid [parse_stat $text]
+    }
+    return $processes
+}
+
+# Find the descendants of a process
+proc cputime::descendants {processes root} {
+    set children [dict create]
+    dict for {pid process} $processes {
+        dict lappend children [dict get $process ppid] $pid
+    }
+    set found {}
+    set queue [list $root]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue parent]
+        if {[dict exists $children $parent]} {
+            foreach child [dict get $children $parent] {
+                lappend found $child
+                lappend queue $child
+            }
+        }
+    }
+    return $found
+}
+
+# Take one poll
+# Updates the record, a dict keyed by pid and start time, with each process under root and
+# each process already recorded, so that an orphan keeps being read.
+proc cputime::poll {record proc_root root self} {
+    set processes [snapshot $proc_root]
+    set wanted [descendants $processes $root]
+    dict for {pid process} $processes {
+        set key "$pid/[dict get $process start]"
+        if {$pid == $self || ($pid ni $wanted && ![dict exists $record $key])} {
+            continue
+        }
+        set folder [folder $proc_root $pid]
+        if {[dict exists $record $key]} {
+            if {$folder eq ""} {
+                set folder [dict get $record $key folder]
+            }
+        }
+        dict set record $key [dict create ticks [dict get $process ticks] folder $folder]
+    }
+    return $record
+}
+
+# Write the record
+# One line a process, its CPU seconds and its run folder, after a first line that names the
+# generator.
+proc cputime::write {record path} {
+    variable hertz
+    set channel [open $path w]
+    puts $channel "# Generated by scripts/cputime.tcl: CPU seconds and run folder of each process"
+    dict for {key entry} $record {
+        puts $channel [format "%.2f\t%s\t%s" [expr {[dict get $entry ticks] / double($hertz)}] \
+            $key [dict get $entry folder]]
+    }
+    close $channel
+}
+
+# Read a written record
+# Returns a list of {seconds folder} pairs. A line that can't be read is an error.
+proc cputime::read_record {path} {
+    if {![file readable $path]} {
+        error "no CPU record $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {![string match "# Generated by scripts/cputime.tcl*" [lindex $lines 0]]} {
+        error "$path is no CPU record"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]} {
+            error "garbled line in $path: $line"
+        }
+        lappend entries [list [lindex $fields 0] [lindex $fields 2]]
+    }
+    return $entries
+}
+
+# Watch until told to stop
+# Polls every interval milliseconds while root lives and the stop file is absent, then writes
+# the record once more. It writes after every poll too, so a killed watch leaves its record.
+proc cputime::watch {root path stop {interval 500} {proc_root /proc}} {
+    set record [dict create]
+    set self [pid]
+    set polls 0
+    while {1} {
+        set record [poll $record $proc_root $root $self]
+        incr polls
+        if {$polls % 20 == 0} {
+            write $record $path
+        }
+        if {[file exists $stop] || ![file isdirectory [file join $proc_root $root]]} {
+            break
+        }
+        after $interval
+    }
+    set record [poll $record $proc_root $root $self]
+    write $record $path
+    puts "cputime: [dict size $record] processes recorded in $path"
+}
+
+# Run from the command line
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[lindex $argv 0] ne "watch" || [llength $argv] != 4} {
+        puts stderr "usage: tclsh scripts/cputime.tcl watch ROOT_PID RECORD STOP_FILE"
+        exit 2
+    }
+    lassign [lrange $argv 1 end] root path stop
+    if {[catch {cputime::watch $root $path $stop} message]} {
+        puts stderr "cputime: $message"
+        exit 1
+    }
+}
