@@ -142,7 +142,7 @@ proc characterise::edges {setup} {
         }
     }
     puts $channel [clock_lines]
-    puts $channel "meas tran p1_fall when v(p1)=\$&middle fall=1 td=75n"
+    puts $channel "meas tran p1_fall when v(p1)=\$&middle fall=1 td=25n"
     puts $channel "let after = p1_fall"
     puts $channel "meas tran p2_fall when v(p2)=\$&middle fall=1 td=\$&after"
     puts $channel "let skew = p2_fall - p1_fall - 12.5e-9"
@@ -191,13 +191,15 @@ proc characterise::read_edges {output} {
 }
 
 # Clock transient
-# Control lines that run clock_skew's clock generator for 130 ns and set middle to half the
-# supply, for the edge and window measures that follow them.
+# Control lines that run clock_skew's clock generator for 55 ns and set middle to half the
+# supply, for the edge and window measures that follow them. Those read the second period,
+# whose edges fall as the fourth's do to 0.05 ps, and the run stops once p2 has fallen in it.
+# A maximum step of 10 or 20 ps moved the skew by up to 0.11 ps, so it stays at 2 ps.
 proc characterise::clock_lines {} {
     join {
         "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
-        "tran 2p 130n 0 2p"
-        "meas tran supply avg v(vdd) from=50n to=100n"
+        "tran 2p 55n 0 2p"
+        "meas tran supply avg v(vdd) from=25n to=50n"
         "let middle = 0.5*supply"
     } \n
 }
@@ -205,11 +207,11 @@ proc characterise::clock_lines {} {
 # Window measures
 # Control lines for a deck that holds clock_skew's clock generator, its p1d and p2d saved. A
 # phase's window runs from its delayed phase's rise to its early phase's fall at mid-supply,
-# as clkgen_edges measures it, in the fourth period.
+# as clkgen_edges measures it, in the second period.
 proc characterise::window_lines {} {
     join {
-        "meas tran window1 trig v(p1d) val=$&middle rise=1 td=75n targ v(p1) val=$&middle fall=1 td=75n"
-        "meas tran window2 trig v(p2d) val=$&middle rise=1 td=75n targ v(p2) val=$&middle fall=1 td=90n"
+        "meas tran window1 trig v(p1d) val=$&middle rise=1 td=25n targ v(p1) val=$&middle fall=1 td=25n"
+        "meas tran window2 trig v(p2d) val=$&middle rise=1 td=25n targ v(p2) val=$&middle fall=1 td=40n"
         "echo \"window1 $&window1\""
         "echo \"window2 $&window2\""
     } \n

@@ -12,7 +12,8 @@ opamp_loop: loop gain of the op-amp in each integrator
 .include $ROOT/spice/ladder_caps.spice
 .include $ROOT/benches/bias_feed.spice
 
-* Injection amplitudes, switched between the two runs
+* Injection amplitudes of the voltage run
+* The current run moves each drive by alter, below.
 .param vinj=1 iinj=0
 
 * Side of a square cap_cmim of value c (farads), area and fringe included
@@ -155,9 +156,25 @@ echo "supply_ma_per_opamp = $&iop"
 * voltage injection run
 ac dec 20 10k 20g
 * current injection run
-alterparam vinj=0
-alterparam iinj=1
-reset
+* Move each probe's drive from its voltage source to its current source in place, as
+* vinj=0 and iinj=1 would give, since alterparam needs a reset that parses the whole circuit
+* again.
+let k = 1
+while k <= 5
+  foreach case t r
+    alter @v.x{$case}{$&k}.vdmp[acmag] = 0
+    alter @v.x{$case}{$&k}.vdmn[acmag] = 0
+    alter @v.x{$case}{$&k}.vcm2[acmag] = 0
+    alter @i.x{$case}{$&k}.idmp[acmag] = 0.5
+    alter @i.x{$case}{$&k}.idmn[acmag] = -0.5
+    alter @i.x{$case}{$&k}.icm2[acmag] = 1
+  end
+  foreach case u s
+    alter @v.x{$case}{$&k}.vcm1[acmag] = 0
+    alter @i.x{$case}{$&k}.icm1[acmag] = 1
+  end
+  let k = k + 1
+end
 ac dec 20 10k 20g
 echo "opamp_loop: both injection runs done"
 let pmdm = 1000

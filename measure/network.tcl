@@ -10,6 +10,12 @@ namespace eval network {
 
     # Second pole taken as absent above this
     variable pole_ceiling 1e12
+
+    # Input step of the slew run, and the run's stop
+    # The op-amps sit still from the operating point on, so a step at 2 ns reads the same slew
+    # as one at 20 ns. Each output's fastest rate comes within 1 ns of the step.
+    variable step_time 2e-9
+    variable step_stop 15e-9
 }
 
 # Op-amp deck
@@ -24,6 +30,10 @@ namespace eval network {
 # leakage of tens of pA moves a node by a fraction of a millivolt through 10 Mohm. ib comes
 # from the filter's bias cell at the corner, started on its branch with current by a nodeset.
 proc network::deck {path header netlist root loads} {
+    variable step_time
+    variable step_stop
+    set step [format %gn [expr {$step_time*1e9}]]
+    set stop [format %gn [expr {$step_stop*1e9}]]
     set channel [open $path w]
     puts $channel "op-amp figures in each integrator's network
 .include $header
@@ -39,9 +49,9 @@ vp1 p1 0 {vdd}
 vp2 p2 0 0
 xop sumn sump outp outn o1p o1n cm1 cm2 r1 g1 g2 ib vdd 0 opamp
 xcm outp outn o1p o1n cm1 cm2 r1 g1 g2 vcm p1 p2 vdd 0 cmfb
-* input branch from an ideal source, a 0.3 V differential step at 20 ns
-vinp inp 0 dc 0.3 ac 0.5 pulse(0.3 0.6 20n 0.2n 0.2n 1u 2u)
-vinn inn 0 dc 0.3 ac -0.5 pulse(0.3 0 20n 0.2n 0.2n 1u 2u)
+* input branch from an ideal source, a 0.3 V differential step at $step
+vinp inp 0 dc 0.3 ac 0.5 pulse(0.3 0.6 $step 0.2n 0.2n 1u 2u)
+vinn inn 0 dc 0.3 ac -0.5 pulse(0.3 0 $step 0.2n 0.2n 1u 2u)
 xcbp sump inp cap_cmim w={mimside(cint)} l={mimside(cint)}
 xcbn sumn inn cap_cmim w={mimside(cint)} l={mimside(cint)}
 * integrating network, top plates on the summing nodes
@@ -93,7 +103,7 @@ wrdata ac.txt gain1 gain2 gain3 gain4 gain5
 echo \"network: ac done\"
 * slew from full scale to full scale
 alter vsweep dc = -0.3
-tran 10p 60n 0 10p
+tran 10p $stop 0 10p
 wrdata step.txt [step_vectors]
 echo \"network: step done\"
 .endc
@@ -295,6 +305,7 @@ proc network::slew_figure {rows k start} {
 # Figures of all five op-amps
 # Returns a dict k -> {gain cubic offset ugf pole2 crossover margin slew}.
 proc network::figures {folder betas} {
+    variable step_time
     set static [read_table [file join $folder static.txt] 11]
     set ac [read_table [file join $folder ac.txt] 11]
     set step [read_table [file join $folder step.txt] 6]
@@ -303,7 +314,7 @@ proc network::figures {folder betas} {
         set entry [static_figures $static $k]
         set entry [dict merge $entry [ac_figures $ac $k [lindex $betas [expr {$k - 1}]]]]
         # Start after the input edge ends
-        dict set entry slew [slew_figure $step $k 20.3e-9]
+        dict set entry slew [slew_figure $step $k [expr {$step_time + 0.3e-9}]]
         dict set figures $k $entry
     }
     return $figures

@@ -45,16 +45,19 @@ proc ac_rows {a0 p1 p2} {
 }
 
 # Step rows: feedthrough the wrong way, then a ramp at rate to the final value
+# The step comes at the deck's step time, and the ramp starts 0.3 ns after it.
 proc step_rows {start rate final} {
+    set edge $network::step_time
+    set ramp [expr {$edge + 0.3e-9}]
     set rows {}
     for {set i 0} {$i <= 600} {incr i} {
         set t [expr {$i*0.1e-9}]
-        if {$t < 20e-9} {
+        if {$t < $edge} {
             set v $start
-        } elseif {$t < 20.3e-9} {
+        } elseif {$t < $ramp} {
             set v [expr {$start - 0.05*($final - $start)}]
         } else {
-            set v [expr {$start + $rate*($t - 20.3e-9)*($final > $start ? 1 : -1)}]
+            set v [expr {$start + $rate*($t - $ramp)*($final > $start ? 1 : -1)}]
             if {($final > $start && $v > $final) || ($final < $start && $v < $final)} {
                 set v $final
             }
@@ -145,12 +148,14 @@ test ac-no-crossing {a loop that never falls to unity fails} -body {
 
 puts "network: slew"
 
+set ramp_start [expr {$network::step_time + 0.3e-9}]
+
 test slew-falling {a falling step reads its ramp rate, not the feedthrough} -body {
-    format %.3e [network::slew_figure [step_rows 0.3 3e8 -0.3] 1 20.3e-9]
+    format %.3e [network::slew_figure [step_rows 0.3 3e8 -0.3] 1 $ramp_start]
 } -result 3.000e+08
 
 test slew-rising {a rising step reads its ramp rate} -body {
-    format %.3e [network::slew_figure [step_rows -0.3 1.5e8 0.3] 4 20.3e-9]
+    format %.3e [network::slew_figure [step_rows -0.3 1.5e8 0.3] 4 $ramp_start]
 } -result 1.500e+08
 
 test slew-still {an output that doesn't move fails} -body {
@@ -158,7 +163,7 @@ test slew-still {an output that doesn't move fails} -body {
     for {set i 0} {$i <= 600} {incr i} {
         lappend rows [list [expr {$i*0.1e-9}] 0.3 0.3 0.3 0.3 0.3]
     }
-    network::slew_figure $rows 1 20.3e-9
+    network::slew_figure $rows 1 $ramp_start
 } -returnCodes error -match glob -result {*moved only*}
 
 puts "network: tables"
@@ -186,6 +191,26 @@ test figures-all {all five op-amps read from written tables} -body {
     set figures [network::figures $scratch {0.25 0.25 0.25 0.25 0.25}]
     list [dict size $figures] [format %.0f [dict get $figures 5 gain]] [format %.2e [dict get $figures 3 slew]]
 } -result {5 2500 3.00e+08}
+
+test figures-slew-rate {a ramp at half the rate reads half the slew} -body {
+    write_rows step.txt [step_rows 0.3 1.5e8 -0.3]
+    format %.2e [dict get [network::figures $scratch {0.25 0.25 0.25 0.25 0.25}] 2 slew]
+} -result 1.50e+08
+
+puts "network: deck"
+
+test deck-step {the deck steps its input at the step time and runs 10 ns past it} -body {
+    set path [file join $scratch network.sp]
+    network::deck $path header.spice netlist.spice $root {cint1 1p csum1 3p cload1 3p
+        cint2 1p csum2 3p cload2 3p cint3 1p csum3 3p cload3 3p cint4 1p csum4 3p cload4 3p
+        cint5 1p csum5 3p cload5 3p}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^vinp .* pulse\(0\.3 0\.6 (\S+)n } $text -> edge
+    regexp -line {^tran 10p (\S+)n 0 10p$} $text -> stop
+    list [expr {$edge*1e-9 == $network::step_time}] [expr {$stop - $edge >= 10}]
+} -result {1 1}
 
 test betas {feedback factors come from the loads} -body {
     network::betas {cint1 1e-12 csum1 3e-12 cint2 1e-12 csum2 1e-12 cint3 2e-12 csum3 6e-12
