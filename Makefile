@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice build/netlist/ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
@@ -24,9 +24,16 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
 # Synthesise the sequencer to kit cells
-build/netlist/ctrl.spice: rtl/ctrl.sv synth/ctrl.tcl
-	@mkdir -p build/netlist
+# The rule also compiles the synthesised gates with the kit's cell Verilog into the Icarus
+# program that the whole-filter benches co-simulate. Icarus names every timing path of the kit's
+# models that it skips, so its messages go to a log that is printed only when it fails.
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+build/netlist/ctrl.spice build/netlist/ctrl.vvp &: rtl/ctrl.sv synth/ctrl.tcl benches/ctrl_cosim.sv
+	@mkdir -p build/netlist build/ctrl
 	yosys -q -c synth/ctrl.tcl
+	iverilog -g2012 -s ctrl_cosim -o build/netlist/ctrl.vvp benches/ctrl_cosim.sv build/netlist/ctrl.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/ctrl/iverilog.log \
+		|| { cat build/ctrl/iverilog.log; rm -f build/netlist/ctrl.vvp; exit 1; }
 
 # Draw the integrator core
 # Magic leaves rppd's EXTBlock layer out of its GDS, so extblock.py adds it with KLayout's

@@ -4,7 +4,8 @@ filter_impulse
 .include $ROOT/spice/ladder_caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/sawladder.spice
-.include $ROOT/build/netlist/ctrl.spice
+* Sequencer's synthesised gates, co-simulated in Icarus
+.include $ROOT/benches/ctrl_cosim.spice
 
 * Supply, reference, clock, sequence and ADC load
 .include $ROOT/benches/filter_fixture.spice
@@ -19,6 +20,9 @@ rinn sourcen vinn 200
 .save v(voutp) v(voutn) v(ready) v(vcm) v(reference)
 
 .control
+* Keep trtol at 7
+* ngspice cuts it to 1 for the whole circuit once the sequencer's XSPICE devices are present.
+set xtrtol=7
 tran 25p 3.4u 0 100p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
 let common = (v(voutp) + v(voutn)) / 2 - v(reference)

@@ -20,8 +20,42 @@ proc whole::deck {setup name source} {
     close $channel
     set channel [characterise::open_deck $setup $name [lindex $lines 0]]
     puts $channel ".include $kit_cells"
-    puts $channel [string map [list {$ROOT} $characterise::root] [join [lrange $lines 1 end] \n]]
+    puts $channel [whole::rooted [lrange $lines 1 end]]
     close $channel
+}
+
+# Put the root in a deck's lines
+# ngspice maps no root in an included file, so a bench file that names $ROOT, such as the
+# sequencer's co-simulated view with its Icarus program, goes into the deck in place of its
+# .include line. Any other included file stays an include.
+proc whole::rooted {lines} {
+    set root $characterise::root
+    set rooted {}
+    foreach line $lines {
+        if {[regexp {^\s*\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
+            set file [file join $root $path]
+            if {![file readable $file]} {
+                error "the deck includes $path, which is missing"
+            }
+            set channel [open $file r]
+            set text [read $channel]
+            close $channel
+            if {[string first {$ROOT} $text] >= 0} {
+                # Fail a missing file now, since d_cosim runs on without its program
+                foreach named [regexp -all -inline {\$ROOT/[^\s\"\]]+} $text] {
+                    set target [string map [list {$ROOT} $root] $named]
+                    if {![file readable $target]} {
+                        error "$path names $target, which is missing"
+                    }
+                }
+                lappend rooted "* $path, with the root put in"
+                lappend rooted [string trimright [string map [list {$ROOT} $root] $text] \n]
+                continue
+            }
+        }
+        lappend rooted [string map [list {$ROOT} $root] $line]
+    }
+    join $rooted \n
 }
 
 # Characterise the blocks and run the model
@@ -42,6 +76,16 @@ proc whole::model {setup mode source {arrival {}}} {
 # ngspice prints each vector of a print line as "name = value". The names asked for must all
 # be there.
 proc whole::printed {log names} {
+    # Fail a run whose trtol ngspice cut for its XSPICE devices
+    # The cut changes the time grid of the whole circuit, so its figures are not the bench's.
+    if {[regexp -line {^Reducing trtol.*$} $log line]} {
+        error "the deck printed \"$line\", so it needs set xtrtol=7 before its tran line"
+    }
+    # Fail a run whose co-simulated logic did not load
+    # d_cosim runs on with no logic behind it, so its outputs stay low.
+    if {[regexp -line {^.*mismatched XSPICE/co-simulator.*$} $log line]} {
+        error "the deck printed \"[string trim $line]\", so its co-simulated logic did not run"
+    }
     set figures [characterise::figures "the deck" [regsub -all {\t} $log " "]]
     foreach name $names {
         if {![dict exists $figures $name]} {
@@ -64,4 +108,35 @@ proc whole::report {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
+}
+
+# Sequencer's power after ready
+# Runs the sequencer's kit cells alone at the bench's corner, through reset and past ready, and
+# returns its figures with the supply power after ready in mW. A whole-filter bench that
+# co-simulates the sequencer adds this power back into its own power row.
+proc whole::sequencer_power {setup} {
+    set folder [dict get $setup folder]
+    puts "whole: sequencer's kit cells alone at [dict get $setup corner]"
+    whole::deck $setup ctrl_power ctrl_power.sp
+    whole::sequencer_figures [characterise::run_deck $folder ctrl_power]
+}
+
+# Read the sequencer's power run
+# The deck averages the power from 1 us, so ready must have risen before then, after bias_en.
+# A sequencer that draws no power, or gives some back, fails.
+proc whole::sequencer_figures {log} {
+    set figures [whole::printed $log {ready_us bias_en_us sequencer_power_mw}]
+    set ready [dict get $figures ready_us]
+    set bias [dict get $figures bias_en_us]
+    set power [dict get $figures sequencer_power_mw]
+    if {$ready >= 1.0} {
+        error "the sequencer was ready at $ready us, after its power window opened at 1 us"
+    }
+    if {$bias >= $ready} {
+        error "the sequencer raised bias_en at $bias us, not before ready at $ready us"
+    }
+    if {$power <= 0.0} {
+        error "the sequencer drew $power mW after ready"
+    }
+    return $figures
 }

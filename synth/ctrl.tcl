@@ -5,6 +5,7 @@ set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set kit_spice $kit/spice/sg13g2_stdcell.spice
 set build build/ctrl
 set netlist build/netlist/ctrl.spice
+set gates build/netlist/ctrl.v
 file mkdir $build build/netlist
 
 # Read the kit cells' SPICE pin order
@@ -32,6 +33,10 @@ yosys opt_clean -purge
 yosys rename -enumerate -pattern cell% c:*
 yosys stat -liberty $liberty
 yosys tee -q -o $build/cells.txt select -list ctrl/c:*
+
+# Write the gates for co-simulation
+# The kit's cell Verilog has no supply pins, so the gates are written before the supplies are added.
+yosys write_verilog -noattr $gates
 
 # Declare every used cell with the kit's pin order
 set handle [open $build/cells.txt]

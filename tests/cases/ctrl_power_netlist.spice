@@ -1,0 +1,1 @@
+* Sign-off netlist stand-in, with no cells

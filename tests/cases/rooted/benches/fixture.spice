@@ -1,0 +1,2 @@
+* Fixture that names no root
+vdd vdd 0 1.2

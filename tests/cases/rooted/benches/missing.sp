@@ -1,0 +1,3 @@
+missing deck
+.include $ROOT/benches/absent.spice
+.end

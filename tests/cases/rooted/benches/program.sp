@@ -1,0 +1,3 @@
+program deck
+.include $ROOT/benches/absent_program.spice
+.end
