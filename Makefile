@@ -104,8 +104,8 @@ unit:
 	tclsh tests/all.tcl
 
 # Run every configuration but the locked limits it includes
-# Runs go side by side. The last one prints as it runs on every core. The others take two
-# cores each, so that they hold back the whole filter's long runs little, and their logs go
+# Runs go side by side. The last one prints as it runs on every core. The others take one
+# core each, so that they hold back the whole filter's long runs little, and their logs go
 # to build/logs and are printed once every run has ended.
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 LAST := $(lastword $(RUNS))
@@ -121,7 +121,7 @@ signoff: netlists layout
 	status=0; pids=""; \
 	for config in $(BESIDE); do \
 		echo "signoff run $$config, logged in build/logs/$$(basename $$config .toml).log"; \
-		signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "signoff run $(LAST)"; \
 	signoff run $(LAST) || status=1; \

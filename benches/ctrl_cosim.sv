@@ -18,14 +18,8 @@ module ctrl_cosim (
 
     // Run the synthesised gates
     logic bias_en, rst, ready;
-    ctrl sequencer (
-        .clk(clk),
-        .en(en),
-        .rst_n(rst_n),
-        .bias_en(bias_en),
-        .rst(rst),
-        .ready(ready)
-    );
+    // Connect every port by name
+    ctrl sequencer (.*);
 
     // Pack the outputs
     assign outputs = {bias_en, rst, ready};

@@ -1,7 +1,8 @@
 # Whole-filter tone
-# Runs the whole filter's full-scale and small tones on transistors at the bench's corner. At
-# tt the model runs the same full-scale tone, with its parameters characterised beside the
-# transistor run, for its distortion and its image against the transistors'.
+# Runs the whole filter's full-scale tone and then its small tone on transistors in one run at
+# the bench's corner. At tt the model runs the same full-scale tone, with its parameters
+# characterised beside the transistor run, for its distortion and its image against the
+# transistors'.
 
 source [file join [file dirname [file normalize [info script]]] whole.tcl]
 
@@ -20,15 +21,24 @@ if {[catch {
     set run [characterise::start_deck $folder tone]
 
     # Characterise and run the model meanwhile
+    # The power row holds at tt, so the sequencer's kit cells run alone there too, and their
+    # power after ready is added to the filter's.
     if {$typical} {
         set model [whole::model $setup tone benches/filter_thd.tcl]
+        set sequencer [whole::sequencer_power $setup]
+        whole::report $sequencer
     }
 
     # Measure the transistors
     set log [characterise::finish_deck $run $folder tone]
     puts "filter_thd: transistor run done"
-    whole::report [whole::printed $log {ready_us power_mw output_cm_offset_mv}]
-    set transistor [whole::measured distortion.tcl {tone.txt 2600.0e-9 12.5e-9 96 4 small.txt 10} $folder]
+    set printed [whole::printed $log {ready_us analog_power_mw output_cm_offset_mv}]
+    whole::report $printed
+    if {$typical} {
+        set power [expr {[dict get $printed analog_power_mw] + [dict get $sequencer sequencer_power_mw]}]
+        puts [format "power_mw = %.6g" $power]
+    }
+    set transistor [whole::measured distortion.tcl {tone.txt 2600.0e-9 12.5e-9 96 4 tone.txt 10 4800.0e-9} $folder]
     whole::report $transistor
 
     # Compare the model

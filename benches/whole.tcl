@@ -20,15 +20,18 @@ proc whole::deck {setup name source} {
     close $channel
     set channel [characterise::open_deck $setup $name [lindex $lines 0]]
     puts $channel ".include $kit_cells"
-    puts $channel [whole::rooted [lrange $lines 1 end]]
+    puts $channel [whole::rooted [lrange $lines 1 end] [dict get $setup folder]]
     close $channel
 }
 
 # Put the root in a deck's lines
 # ngspice maps no root in an included file, so a bench file that names $ROOT, such as the
 # sequencer's co-simulated view with its Icarus program, goes into the deck in place of its
-# .include line. Any other included file stays an include.
-proc whole::rooted {lines} {
+# .include line. Any other included file stays an include. Each file that such a bench file
+# names is copied into the run folder and named there by its bare name, since ngspice
+# lowercases the deck's text, quoted strings too, and a root with capitals would then name no
+# file. ngspice runs in the run folder.
+proc whole::rooted {lines folder} {
     set root $characterise::root
     set rooted {}
     foreach line $lines {
@@ -41,14 +44,25 @@ proc whole::rooted {lines} {
             set text [read $channel]
             close $channel
             if {[string first {$ROOT} $text] >= 0} {
-                # Fail a missing file now, since d_cosim runs on without its program
-                foreach named [regexp -all -inline {\$ROOT/[^\s\"\]]+} $text] {
+                set names {}
+                foreach named [lsort -unique [regexp -all -inline {\$ROOT/[^\s\"\]]+} $text]] {
+                    # Fail a missing file now, since d_cosim runs on without its program
                     set target [string map [list {$ROOT} $root] $named]
                     if {![file readable $target]} {
                         error "$path names $target, which is missing"
                     }
+                    set name [file tail $target]
+                    if {$name ne [string tolower $name]} {
+                        error "$path names $name, which ngspice would lowercase"
+                    }
+                    if {$name in $names} {
+                        error "$path names two files called $name"
+                    }
+                    lappend names $name
+                    file copy -force $target [file join $folder $name]
+                    set text [string map [list $named $name] $text]
                 }
-                lappend rooted "* $path, with the root put in"
+                lappend rooted "* $path, with its files copied into the run folder"
                 lappend rooted [string trimright [string map [list {$ROOT} $root] $text] \n]
                 continue
             }

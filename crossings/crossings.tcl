@@ -152,7 +152,7 @@ foreach entry $benches {
 # Write the whole filter's figures
 set figure_names {
     filter_impulse {dc_gain f3db_mhz ripple_db stopband_floor_db notch1_mhz notch1_db notch2_mhz notch2_db output_cm_offset_mv vcm_ripple_mv}
-    filter_thd {thd_dbc gain_error_db image_dbc power_mw output_cm_offset_mv}
+    filter_thd {thd_dbc gain_error_db image_dbc analog_power_mw output_cm_offset_mv}
 }
 set figure_text ""
 dict for {bench names} $figure_names {

@@ -47,7 +47,20 @@ if {$small ne ""} {
         if {![string is double -strict $small_start] || $small_start < 0} {
             error "small start $small_start is not a time"
         }
-        set small_record [spectrum::sample [spectrum::read_wave $small] $small_start $period [expr {$count / $bin}]]
+        # Read the small tone from the full-scale waveform when both share one run
+        # Its record must then follow the full-scale record's last sample or precede its first.
+        set small_count [expr {$count / $bin}]
+        if {[file normalize $small] eq [file normalize $name]} {
+            set small_wave $wave
+            set small_end [expr {$small_start + ($small_count - 1) * $period}]
+            set full_end [expr {$start + ($count - 1) * $period}]
+            if {$small_start <= $full_end && $small_end >= $start} {
+                error "the small record from $small_start overlaps the full-scale record from $start"
+            }
+        } else {
+            set small_wave [spectrum::read_wave $small]
+        }
+        set small_record [spectrum::sample $small_wave $small_start $period $small_count]
         set small_amplitude [spectrum::tone_amplitude $small_record 1]
         if {$small_amplitude <= 0 || $amplitude <= 0} {
             error "no tone in bin $bin"

@@ -143,6 +143,79 @@ test small-start-late {a small start whose period runs past the record fails} -b
     exec tclsh $script $large 1e-9 12.5e-9 96 4 $both 10 1000e-9
 } -returnCodes error -match glob -result {*outside the waveform*}
 
+puts "distortion: both tones in one run"
+
+# Full-scale tone stepped down to a small one
+# Write a bin-4 tone of the given peak for `step` held samples, then of the small peak, with a
+# third harmonic on the full-scale part alone. The small record starts at sample `step`.
+proc stepped_tone {path peak small {harmonic 0.0} {step 101} {length 130}} {
+    set channel [open $path w]
+    for {set n 0} {$n < $length} {incr n} {
+        set phase [expr {2.0 * acos(-1.0) * 4 * $n / 96.0}]
+        if {$n < $step} {
+            set value [expr {$peak * sin($phase) + $harmonic * sin(3.0 * $phase)}]
+        } else {
+            set value [expr {$small * sin($phase)}]
+        }
+        puts $channel "[expr {$n * 12.5e-9}] $value"
+        puts $channel "[expr {($n + 1) * 12.5e-9 - 1e-12}] $value"
+    }
+    close $channel
+    return $path
+}
+
+test one-run-known {both records of one waveform read the known gain, levels and distortion} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.03 0.003]
+    set output [exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10 1263.5e-9]
+    list [expr {abs([figure $output gain_error_db]) < 1e-6}] \
+        [expr {abs([figure $output small_vpp] - 0.06) < 1e-6}] \
+        [expr {abs([figure $output tone_vpp] - 0.6) < 1e-6}] \
+        [expr {abs([figure $output thd_dbc] + 40.0) < 0.001}]
+} -result {1 1 1 1}
+
+test one-run-small-half {a small tone at half its level reads 6.02 dB high} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.015]
+    set output [exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10 1263.5e-9]
+    expr {abs([figure $output gain_error_db] - 20.0 * log10(2.0)) < 1e-4}
+} -result 1
+
+test one-run-full-half {a full-scale tone at half its level reads 6.02 dB low} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.15 0.03]
+    set output [exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10 1263.5e-9]
+    expr {abs([figure $output gain_error_db] + 20.0 * log10(2.0)) < 1e-4}
+} -result 1
+
+test one-run-swapped {records read in swapped order give 40 dB of gain error} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.03 0.0 101 230]
+    set output [exec tclsh $script $both 1263.5e-9 12.5e-9 96 4 $both 10 1e-9]
+    expr {abs([figure $output gain_error_db] + 40.0) < 1e-4}
+} -result 1
+
+test one-run-no-small-start {one waveform with no small start reads the full-scale record twice and fails} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.03]
+    exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10
+} -returnCodes error -match glob -result {*overlaps the full-scale record*}
+
+test one-run-overlap {a small start inside the full-scale record fails} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.03]
+    exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10 1188.5e-9
+} -returnCodes error -match glob -result {*overlaps the full-scale record*}
+
+test one-run-cut {a waveform that ends inside the small record fails} -body {
+    set both [stepped_tone [file join $folder one.txt] 0.3 0.03 0.0 101 110]
+    exec tclsh $script $both 1e-9 12.5e-9 96 4 $both 10 1263.5e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test one-run-missing {a missing waveform fails} -body {
+    set none [file join $folder none.txt]
+    exec tclsh $script $none 1e-9 12.5e-9 96 4 $none 10 1263.5e-9
+} -returnCodes error -match glob -result {*missing*}
+
+test one-run-garbled {a waveform with a garbled line fails} -body {
+    set garbled [file join $here cases distortion_garbled.txt]
+    exec tclsh $script $garbled 1e-9 12.5e-9 2 1 $garbled 10 30e-9
+} -returnCodes error -match glob -result {*line 3 does not parse*}
+
 puts "distortion: double-sampling image"
 
 # Held samples with a phase-alternating gain
