@@ -98,7 +98,17 @@ sim: netlists
 crossings: netlists
 	tclsh crossings/crossings.tcl
 
-test: unit signoff
+# Run the unit tests beside the sign-off runs
+# The suites take two CPU minutes and write nothing that the sign-off runs read, so they run
+# while the whole filter's long runs start, and their log is printed once both have ended.
+test: netlists layout
+	@mkdir -p build/logs
+	@echo "unit tests, logged in build/logs/unit.log"
+	@tclsh tests/all.tcl > build/logs/unit.log 2>&1 & unit=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || { echo "unit tests failed"; status=1; }; \
+	echo "unit tests:"; cat build/logs/unit.log; \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl
