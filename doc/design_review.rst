@@ -96,7 +96,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - minor
      - Maximum step set, run time recorded.
      - CPU minutes of every bench in the README
-     - missed: filter_impulse takes 43 CPU minutes at tt with a 100 ps maximum step; the note on the filter's CPU time holds the trials
+     - missed: filter_impulse takes 12.8 to 14.2 CPU minutes a corner and filter_thd 16.3 to 21.4, with the sequencer co-simulated and filter_thd's two tones in one run, within the 25 minutes a run that CI allows (``.ci/run`` of 3ec10fc, 2026-12-25); the notes on the filter's CPU time and on CI's run time hold the trials
    * - S1
      - No transistor bench carries 0.6 Vpp at slow or fast corners.
      - serious
@@ -150,7 +150,7 @@ The plan was reviewed before design work started. Each finding below has a faili
      - minor
      - image prints its worst sample too, crossings are the ones listed, CPU minutes are tabled.
      - image, doc/crossings.md, the README's table of CPU minutes
-     - open: the README tables the CPU minutes of every bench at every corner; filter_thd takes 113 to 129 CPU minutes a corner and the 30 opamp_loop samples 275, so one sign-off run takes over two hours on 8 cores against the 30 minutes that CI aims at (see the note on CI's run time); the image and its worst sample wait for the model
+     - open: the README tables the CPU minutes of every bench at every corner, read from /proc by ``make test``; image prints its worst sample, 0.000165 (sample 19); ``.ci/run`` of 3ec10fc took 30.0 minutes on 8 cores and 175.0 CPU minutes of sign-off runs, at the 30 minutes that CI aims at with no time to spare (see the note on CI's run time)
 
    * - L1
      - The ADC's sampler loaded the output on one phase only, gated by clk, and kicked it just before phase 2's branches sampled it.

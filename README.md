@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, which ran the unit tests and then `signoff run` on both configurations. It ended in SIGNOFF FAIL for sawladder, because the image bench could not run. Its op-amp networks now take ib from the bias cell, and the bench did not name that cell, so the planted twin_capacitor fault had no passing image row to be caught by. Commit 7d99f84 names the cell, and the image rows below come from `signoff sim` of image at tt on 7d99f84. Every other row that failed is on `signoff/pending`. intcore ended in SIGNOFF PASS. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
+Every figure below comes from `.ci/run` on a clean clone of commit 3ec10fc on 2026-12-25, which ran the unit tests beside `signoff run` on both configurations. sawladder ended in SIGNOFF OPEN, with 53 of its 59 rows met, the six that failed all on `signoff/pending`, and all three planted faults caught. intcore ended in SIGNOFF PASS. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. Both whole-filter benches run the sequencer's synthesised gates in Icarus through ngspice's d_cosim, from reset to ready in every record, in place of its 448 kit-cell transistors, and filter_thd adds the kit cells' own power after ready, from a run of ctrl alone at tt, to its power row. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
 The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
@@ -41,35 +41,35 @@ The Source column says what the bench simulates. "filter, I3 extracted" is the w
 |---|---|---|---|---|---|---|---|
 | function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
 | f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.62 | 35.05 | 35.09 | 51.46 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.61 | 35.05 | 35.09 | 51.48 | met |
 | ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.97 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -85.89 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.309 | -0.225 | 0.466 | 0.361 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.310 | -0.225 | 0.466 | 0.362 | met |
 
 The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| swing_gain | within 0.1 dB | filter, I3 extracted | 0.0003 | -0.0004 | -0.0032 | 0.0005 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -85.76 | -75.05 | -76.99 | -86.01 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.77 | 64.75 | 53.18 | 38.49 | missed |
+| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0001 | -0.0007 | -0.0035 | 0.0001 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -85.89 | -74.85 | -76.91 | -85.88 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.76 | 64.75 | 53.17 | 38.50 | missed |
 | stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.07 | -79.67 | -87.87 | -102.1 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.05 | -79.67 | -87.94 | -102.0 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.242 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.555 | 7.916 | 7.291 | 9.948 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
 | clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.521 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.386 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -89,10 +89,10 @@ Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch 
 | loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
 | output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
 | clock_skew, sigma | 10 ps or less | 5.773 ps | met |
-| clock_skew_mean | within 10 ps | -2.586 ps | met |
+| clock_skew_mean | within 10 ps | -2.585 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
-| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc), signoff sim of image at 7d99f84 | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19), signoff sim of image at 7d99f84 | met, gates nothing |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc) | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### The drawn core alone
 
@@ -119,30 +119,40 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's misses at ss_bcs and the duty crossings it was not run at.
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's misses at ss_bcs and the duty crossings it was not run at. `make crossings` was not run again after the whole-filter benches took the co-simulated sequencer and filter_thd's one run of both tones, so these figures are from the benches before them.
 
 ## Run time
 
-The table gives each bench's wall minutes for each run in `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, from `tclsh scripts/runtimes.tcl build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. Every run is one ngspice process on one core, and the 8 cores were kept busy for most of the run, so a run's wall minutes are close to its CPU minutes. opamp_loop at tt, clock_skew, twin_ratio and image add up their 30 mismatch samples, and a blank is a corner the bench does not run at. filter_impulse and filter_thd include the model's characterisation and run, which take a few minutes beside the transistor run.
+The table gives each bench's CPU minutes at each corner in the `.ci/run` of 3ec10fc on 2026-12-25. `make test` reads every sign-off process's CPU time from /proc while the runs go on (`scripts/cputime.tcl`) and prints the table at its end with `tclsh scripts/runtimes.tcl --cpu build/cputime.txt build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. A process that ends between two polls, half a second apart, is not seen, so ctrl_bench's short Icarus runs have no figure. clock_skew, twin_ratio, image and opamp_loop at tt add up their 30 samples. filter_impulse and filter_thd include the model's characterisation and run beside the transistor run, and filter_thd at tt the kit cells' power deck too.
 
-The whole `.ci/run` took 84 minutes on 8 cores, of which the specification's rows took 71.1 minutes and the three planted faults 9.3. image failed in that run after its clock and switch decks, so its 27.3 minutes are short of a whole run, which took 62.2 minutes in the CI run of 2421213. That is inside the two hours that CI allows and far over the 30 minutes that it aims at. filter_thd takes 55 to 61 minutes a corner. Short runs put 28 % of the whole filter's time points on vcm's dummy switches and their four inverters, and a trial of filter_thd with both tones in one run and the sequencer co-simulated took 25.8 minutes at tt but moved the THD by 0.135 dB, so it was not kept. The note on CI's run time gives the runs, and `signoff/pending` lists the rest under run_time.
+The whole `.ci/run` took 30.0 minutes on 8 cores, and the sign-off runs took 175.0 CPU minutes in all, the three planted faults among them. The longest single simulation, filter_thd's transistor run at ss_cold, took 18.0 CPU minutes. That is inside the 45 minutes, the 300 CPU minutes and the 25 minutes a run that CI allows. It is at the 30 minutes that CI aims at with no time to spare, so run_time stays on `signoff/pending`. The CI run of 96fe1ac took 84 minutes. Three changes brought it down, each held to the figures of the run before it at one corner.
+
+| Change | What it saves |
+|---|---|
+| The whole-filter benches run the sequencer's synthesised gates in Icarus through d_cosim in place of its 448 kit-cell transistors | 43 % of filter_impulse at tt, 46 % of filter_thd's transistor run |
+| filter_thd runs its small tone after the full-scale record in the same transient, so the 0.9 us start-up runs once | 24 % of filter_thd's time points |
+| image and clock_skew read the clock's edges in the second period, the op-amp networks step their slew at 2 ns, and opamp_loop moves its current drive by alter | 61 % of an image sample, 45 % of a clock_skew sample, 24 % of an opamp_loop sample |
+
+The note on CI's run time gives every trial with its run, kept or not. The planted faults took 5.2 minutes of the run's end, most of it twin_capacitor's rerun of image's 30 samples on the two cores that signoff gives it. The unit tests ran beside the sign-off runs.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias_startup | 0.2 | 0.2 | 0.2 | 0.2 |
-| clkgen_edges | 0.7 | 0.8 | 0.7 | 0.7 |
-| clock_skew | 21.6 |  |  |  |
-| ctrl_bench | 0.0 |  |  |  |
-| ctrl_flow | 0.9 |  |  |  |
-| filter_impulse | 36.6 | 34.0 | 37.4 | 37.9 |
-| filter_noise | 0.5 | 0.1 | 0.1 | 0.2 |
-| filter_thd | 61.1 | 55.4 | 60.2 | 60.1 |
-| image | 27.3 |  |  |  |
-| ladder_settling |  | 5.5 |  |  |
-| opamp_loop | 10.3 | 0.3 | 0.3 | 0.3 |
-| opamp_rails | 1.2 | 1.2 | 1.2 | 1.5 |
+| bias_startup | 0.1 | 0.1 | 0.1 | 0.1 |
+| clkgen_edges | 0.5 | 0.5 | 0.5 | 0.5 |
+| clock_skew | 7.2 |  |  |  |
+| ctrl_bench |  |  |  |  |
+| ctrl_flow | 0.3 |  |  |  |
+| filter_impulse | 13.3 | 12.8 | 14.2 | 14.0 |
+| filter_noise | 0.1 | 0.0 | 0.0 | 0.1 |
+| filter_thd | 21.4 | 16.3 | 18.0 | 17.4 |
+| image | 11.1 |  |  |  |
+| ladder_settling |  | 3.3 |  |  |
+| opamp_loop | 6.6 | 0.2 | 0.2 | 0.2 |
+| opamp_rails | 0.8 | 0.7 | 0.7 | 0.8 |
 | switch_time |  | 0.0 | 0.0 |  |
-| twin_ratio | 0.1 |  |  |  |
+| twin_ratio | 0.0 |  |  |  |
+
+intcore's core_loop took 0.6, 0.1, 0.3 and 0.3 CPU minutes at the four corners.
 
 ## Files
 
@@ -155,17 +165,17 @@ The whole `.ci/run` took 84 minutes on 8 cores, of which the specification's row
 | `flow/` | the sequencer's place and route through the kit's stock OpenROAD flow |
 | `model/` | the filter's real-number SystemVerilog model, its parameter file and its runner |
 | `sweep/` | the configuration that `make sweep` runs the model's corner sweep with |
-| `benches/` | the benches that `signoff` runs, the bias feed that the block benches share, and the characterisation and whole-filter procedures that the model benches share |
+| `benches/` | the benches that `signoff` runs, the bias feed that the block benches share, the sequencer's co-simulated view and its power deck, and the characterisation and whole-filter procedures that the model benches share |
 | `measure/` | the response, distortion and noise measurements the benches use |
 | `crossings/` | the crossings script that `make crossings` runs, its library, the phase-end record reader for the duty crossings and the findings its page includes |
-| `scripts/` | the tables of results and run times in this page, and the sweep's page |
+| `scripts/` | the tables of results, run times and CPU minutes in this page, the CPU record that `make test` keeps, and the sweep's page |
 | `signoff/` | the two configurations, their locked limits and the pending list |
 | `tests/` | the tcltest suites, their cases and the planted faults |
 | `doc/` | the guides to the op-amp and the drawn core, the design review, the crossings and the notes on each design failure |
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with its flow scripts in `FLOW_HOME`, tclsh with tcllib, a Python with the KLayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
+You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with its Icarus link (ivlng), Yosys, Magic, Icarus Verilog, OpenROAD with its flow scripts in `FLOW_HOME`, tclsh with tcllib, a Python with the KLayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off command. `signoff` is a tool this project needs, and it is not part of the repository.
 
 | Command | What it does |
 |---|---|
@@ -176,7 +186,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, Ica
 | `make crossings` | runs the crossings outside CI and writes `doc/crossings.md` |
 | `make sweep` | runs the model at every corner with a long full-scale tone outside CI and writes `doc/sweep.md` |
 | `make flow` | places and routes the sequencer at the slow and fast corners |
-| `make test` | runs the tcltest suites, then `signoff run` on both configurations in `signoff/` side by side |
+| `make test` | runs the tcltest suites, then `signoff run` on both configurations in `signoff/` side by side, and prints each bench's CPU minutes at each corner |
 | `bash .ci/run` | installs the Debian packages, builds from source and runs `make test` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. While you design, run one bench at one corner with `signoff sim signoff/sawladder.toml BENCH --corner tt`.

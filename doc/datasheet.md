@@ -28,7 +28,7 @@ The filter's output is valid on both phases, so the ADC must sample it on both, 
 | Sampler cleared to the reference | while the other phase's s is high |
 | Load the benches place | 1 pF cap_cmim per side for each phase, one nsw to connect it and one to clear it |
 
-The sequencer ctrl is synthesised to kit cells and sits inside the filter. Its outputs stay on chip.
+The sequencer ctrl is synthesised to kit cells and sits inside the filter. Its outputs stay on chip. The whole-filter benches run its synthesised gates in Icarus through ngspice's d_cosim, and the power row adds the kit cells' own power after ready, 7.2 uW at tt, from a run of ctrl alone.
 
 | Sequencer port | Direction | Use |
 |---|---|---|
@@ -82,7 +82,7 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each figure comes from `.ci/run` on a clean clone of commit 96fe1ac on 2026-12-24, which ran `signoff run` on both configurations (the run named CI below), except the image rows. image could not run there, since its bench did not name the bias cell that its op-amp networks now take ib from, and its rows come from `signoff sim` of image at tt on commit 7d99f84. The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
+Each figure comes from `.ci/run` on a clean clone of commit 3ec10fc on 2026-12-25, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
 The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -92,16 +92,16 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 |---|---|---|---|---|---|---|---|
 | function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
 | f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.62 | 35.05 | 35.09 | 51.46 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.61 | 35.05 | 35.09 | 51.48 | met |
 | ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.98 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -85.76 |  |  |  | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.97 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -85.89 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.309 | -0.225 | 0.466 | 0.361 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.310 | -0.225 | 0.466 | 0.362 | met |
 
 ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains. Each op-amp there takes ib from the filter's bias cell at the corner, so at ss_hot it runs at 22.9 uA.
 
@@ -109,20 +109,20 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| swing_gain | within 0.1 dB | filter, I3 extracted | 0.0003 | -0.0004 | -0.0032 | 0.0005 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -85.76 | -75.05 | -76.99 | -86.01 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.77 | 64.75 | 53.18 | 38.49 | missed |
+| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0001 | -0.0007 | -0.0035 | 0.0001 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -85.89 | -74.85 | -76.91 | -85.88 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.76 | 64.75 | 53.17 | 38.50 | missed |
 | stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.07 | -79.67 | -87.87 | -102.1 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.234 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.591 | 7.947 | 7.258 | 9.980 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.05 | -79.67 | -87.94 | -102.0 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.242 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.555 | 7.916 | 7.291 | 9.948 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
 | clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.521 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -5.386 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -140,10 +140,10 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 | loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
 | output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
 | clock_skew, sigma | 10 ps or less | 5.773 ps | met |
-| clock_skew_mean | within 10 ps | -2.586 ps | met |
+| clock_skew_mean | within 10 ps | -2.585 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
-| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc), signoff sim of image at 7d99f84 | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19), signoff sim of image at 7d99f84 | met, gates nothing |
+| image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc) | met |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### Drawn core
 
@@ -161,16 +161,17 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell. DRC shows
 The pending list that CI prints keeps every binding row that misses, with its figure, and the stretch row at 1.3 fc is printed and gates nothing.
 
 - swing_cm and vcm_shift miss at every corner. The op-amps hold their outputs about 25 to 30 mV above vcm, and the switched branches then carry charge into the reference, which lifts vcm by 4 to 27 mV. Both wait for the op-amp's output common mode to be brought to vcm.
-- output_cm_mismatch is 51.1 mV in its worst sample against 30 mV, for the same offset and because copies made with m share one mismatch draw.
+- output_cm_mismatch is 48.9 mV in its worst sample against 30 mV, for the same offset and because copies made with m share one mismatch draw.
 - coupled_settling misses at ss_hot. The loops cross near 68 MHz there, not at the 190 MHz that the settling budget needs.
-- model_thd is 6.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -85 dBc, is not in the model.
+- snr misses at ss_hot, 49.98 dB against 50 dB, with the op-amps on 22.9 uA from the bias cell.
+- model_thd is 5.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -85 dBc, is not in the model.
 - atten_1p3fc, a stretch row, misses at ss_hot and ss_cold, where the op-amps move the stopband's notches.
 
-vcm's ripple meets its 10 mV at every corner, with 0.02 mV to spare at ff_cold. Beyond the four corners, the whole filter was not run at its crossings, and ladder_settling misses coupled_settling at every corner crossing.
+vcm's ripple meets its 10 mV at every corner, with 0.05 mV to spare at ff_cold. Beyond the four corners, `make crossings` of 8a4dd20 found the whole filter's response rows missed at ss_bcs, where the network's common mode rings through vcm, and ladder_settling missing coupled_settling at every corner crossing. The README's Crossings section gives the runs.
 
 ## Plots
 
-`make plots` drew both plots with `tclsh doc/plots.tcl build/signoff/sawladder/spec` from the CI run. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
+`tclsh doc/plots.tcl` drew both plots from the CI run's build/signoff/sawladder/spec, as `make plots` does. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
 
 The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain. The transistors' stopband notches lie below the model's and fill in at the slow corners, where the op-amps are slowest. The note on the ADC's load gives their frequencies.
 
