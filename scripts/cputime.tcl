@@ -115,11 +115,10 @@ proc cputime::poll {record proc_root root self} {
         if {$pid == $self || ($pid ni $wanted && ![dict exists $record $key])} {
             continue
         }
+        # Keep the folder already read when a process ends while it is read
         set folder [folder $proc_root $pid]
-        if {[dict exists $record $key]} {
-            if {$folder eq ""} {
-                set folder [dict get $record $key folder]
-            }
+        if {$folder eq "" && [dict exists $record $key]} {
+            set folder [dict get $record $key folder]
         }
         dict set record $key [dict create ticks [dict get $process ticks] folder $folder]
     }
