@@ -601,13 +601,14 @@ The model's impulse, 15 to 19 CPU s a corner, is now the largest part of the who
 
 `make test` now reads every sign-off process's user and system time from /proc every half second while the runs go on (`scripts/cputime.tcl`), keys each process by its SIGNOFF_DIR or its working folder, and prints the CPU minutes of each bench at each corner at its end. A process that ends between two polls is not seen, and each process loses at most one poll at its end.
 
-Two `.ci/run`s were made on clean clones with an empty HOME on 2026-12-25, with nothing else running on the 8 cores. Both ended with exit status 0, sawladder in SIGNOFF OPEN with exactly the six rows of `signoff/pending` failing and all three planted faults caught, and intcore in SIGNOFF PASS. Their figures are the same to the last digit in both runs' values.csv.
+Three `.ci/run`s were made on clean clones with an empty HOME on 2026-12-25, with nothing else running on the 8 cores. Both ended with exit status 0, sawladder in SIGNOFF OPEN with exactly the six rows of `signoff/pending` failing and all three planted faults caught, and intcore in SIGNOFF PASS. Their figures are the same to the last digit in all three runs' values.csv.
 
 | Run | Wall minutes | Unit tests | sawladder's rows | Planted faults | CPU minutes of sign-off runs | Longest process |
 |---|---|---|---|---|---|---|
 | f0a13d5, unit tests first | 30.8 | 2.2 minutes, ahead of sign-off | 23.4 minutes | 5.1 minutes | 169.9 | 17.3, filter_thd at ss_cold |
 | 3ec10fc, unit tests beside the sign-off runs | 30.0 | beside | 24.7 minutes | 5.2 minutes | 175.0 | 18.0, filter_thd at ss_cold |
+| 3aaedb5, the same benches, with a simpler poll in the CPU record and one more note | 29.9 | beside | 24.6 minutes | 5.2 minutes | 173.5 | 17.9, filter_thd at ss_cold |
 
 The unit tests beside the sign-off runs save their 2.2 minutes ahead of it but slow the first minutes of the whole filter's runs, so the run took 0.8 minutes less. signoff starts the runs in the order of the rows, the locked file's first. filter_impulse at all four corners and filter_thd at tt start at once, but filter_thd at the other three corners belongs to the project's swing rows and waits behind image's 30 samples and the other locked rows, so it starts 5.5 to 6.8 minutes into the sign-off run and sets its end. The planted fault twin_capacitor then runs image's 30 samples again on the two cores that signoff gives it, which is most of the faults' 5.2 minutes.
 
-The run of 3ec10fc is at the 30 minutes that CI aims at with no time to spare, so run_time stays in `signoff/pending`. What is left is image's sample, whose edge deck's 55 ns at a 2 ps step takes 11 of its 20 CPU s and runs twice, in its row and in the planted fault, and vcm's dummies and their inverters, which the common-mode driver may make unnecessary.
+The runs of 3ec10fc and 3aaedb5, at 30.0 and 29.9 minutes, are at the 30 minutes that CI aims at with no time to spare, so run_time stays in `signoff/pending`. On a machine of 2 cores the 174 CPU minutes would take about an hour and a half, inside the two hours that CI allows. What is left is image's sample, whose edge deck's 55 ns at a 2 ps step takes 11 of its 20 CPU s and runs twice, in its row and in the planted fault, and vcm's dummies and their inverters, which the common-mode driver may make unnecessary.
