@@ -122,7 +122,8 @@ proc characterise::opamps {setup} {
 
 # Twin capacitors and sampling edges
 # twin_ratio's capacitors and clock_skew's clock generator share one deck, so that both take
-# the same mismatch draw. Each capacitor's value is its AC current at 1 MHz over 2 pi f.
+# the same mismatch draw. Each capacitor's value is its AC current at 1 MHz over 2 pi f. The
+# input's sampling edges are the falls of p1in and p2in.
 proc characterise::edges {setup} {
     variable root
     variable twin_branches
@@ -142,10 +143,10 @@ proc characterise::edges {setup} {
         }
     }
     puts $channel [clock_lines]
-    puts $channel "meas tran p1_fall when v(p1)=\$&middle fall=1 td=25n"
-    puts $channel "let after = p1_fall"
-    puts $channel "meas tran p2_fall when v(p2)=\$&middle fall=1 td=\$&after"
-    puts $channel "let skew = p2_fall - p1_fall - 12.5e-9"
+    puts $channel "meas tran p1in_fall when v(p1in)=\$&middle fall=1 td=25n"
+    puts $channel "let after = p1in_fall"
+    puts $channel "meas tran p2in_fall when v(p2in)=\$&middle fall=1 td=\$&after"
+    puts $channel "let skew = p2in_fall - p1in_fall - 12.5e-9"
     puts $channel "echo \"skew \$&skew\""
     puts $channel [window_lines]
     puts $channel ".endc"
@@ -157,7 +158,8 @@ proc characterise::edges {setup} {
 }
 
 # Read the edges deck's lines
-# Returns a dict with skew (s) and each twin's capacitance per side, NAME.TWIN -> {p n}.
+# Returns a dict with skew (s), both windows and holds (s) and each twin's capacitance per
+# side, NAME.TWIN -> {p n}.
 proc characterise::read_edges {output} {
     variable twin_branches
     set values {}
@@ -191,45 +193,56 @@ proc characterise::read_edges {output} {
 }
 
 # Clock transient
-# Control lines that run clock_skew's clock generator for 55 ns and set middle to half the
-# supply, for the edge and window measures that follow them. Those read the second period,
-# whose edges fall as the fourth's do to 0.05 ps, and the run stops once p2 has fallen in it.
-# A maximum step of 10 or 20 ps moved the skew by up to 0.11 ps, so it stays at 2 ps.
+# Control lines that run clock_skew's clock generator for 62 ns and set middle to half the
+# supply, for the edge, window and hold measures that follow them. Those read the second
+# period, whose edges fall as the fourth's do to 0.05 ps. The network's phases fall a hold
+# after clk's edges, so p2 falls in the second period near 51 ns plus the hold, and the run
+# stops 3 ns after a hold of 7.5 ns. A maximum step of 10 or 20 ps moved the skew by up to
+# 0.11 ps, so it stays at 2 ps.
 proc characterise::clock_lines {} {
     join {
-        "save v(p1) v(p1d) v(p2) v(p2d) v(vdd)"
-        "tran 2p 55n 0 2p"
+        "save v(p1) v(p1d) v(p2) v(p2d) v(p1in) v(p2in) v(vdd)"
+        "tran 2p 62n 0 2p"
         "meas tran supply avg v(vdd) from=25n to=50n"
         "let middle = 0.5*supply"
     } \n
 }
 
-# Window measures
-# Control lines for a deck that holds clock_skew's clock generator, its p1d and p2d saved. A
-# phase's window runs from its delayed phase's rise to its early phase's fall at mid-supply,
-# as clkgen_edges measures it, in the second period.
+# Window and hold measures
+# Control lines for a deck that holds clock_skew's clock generator, its p1d, p2d, p1in and p2in
+# saved. A phase's window runs from its delayed phase's rise to its early phase's fall at
+# mid-supply, and its hold from its input phase's fall to its early phase's fall, as
+# clkgen_edges measures them, in the second period.
 proc characterise::window_lines {} {
     join {
         "meas tran window1 trig v(p1d) val=$&middle rise=1 td=25n targ v(p1) val=$&middle fall=1 td=25n"
         "meas tran window2 trig v(p2d) val=$&middle rise=1 td=25n targ v(p2) val=$&middle fall=1 td=40n"
+        "meas tran hold1 trig v(p1in) val=$&middle fall=1 td=25n targ v(p1) val=$&middle fall=1 td=25n"
+        "meas tran hold2 trig v(p2in) val=$&middle fall=1 td=40n targ v(p2) val=$&middle fall=1 td=40n"
         "echo \"window1 $&window1\""
         "echo \"window2 $&window2\""
+        "echo \"hold1 $&hold1\""
+        "echo \"hold2 $&hold2\""
     } \n
 }
 
-# Read both windows
-# A window outside 5 to 12.5 ns is a failed measure, not a figure.
+# Read both windows and both holds
+# A window outside 5 to 12.5 ns, or a hold outside 1 to 10 ns, is a failed measure, not a
+# figure. A hold can't reach 10 ns while the network's phase still falls inside the run.
 proc characterise::read_windows {output source} {
     set values {}
+    set ranges {window {5e-9 12.5e-9} hold {1e-9 10e-9}}
     foreach line [split $output \n] {
-        if {[regexp {^(window[12]) (\S+)$} [string trim $line] -> key value]} {
-            if {![string is double -strict $value] || $value < 5e-9 || $value > 12.5e-9} {
+        if {[regexp {^((window|hold)[12]) (\S+)$} [string trim $line] -> key kind value]} {
+            if {[dict exists $values $key]} {error "$source printed $key twice"}
+            lassign [dict get $ranges $kind] low high
+            if {![string is double -strict $value] || $value < $low || $value > $high} {
                 error "$source reads $key '$value'"
             }
             dict set values $key $value
         }
     }
-    foreach key {window1 window2} {
+    foreach key {window1 window2 hold1 hold2} {
         if {![dict exists $values $key]} {error "$source printed no $key"}
     }
     return $values
@@ -298,8 +311,8 @@ proc characterise::switch_counts {} {
     return $result
 }
 
-# Each phase's window, the switch and the ADC sampler
-# One deck runs clock_skew's clock generator for the windows, unless the caller gives them
+# Each phase's window and hold, the switch and the ADC sampler
+# One deck runs clock_skew's clock generator for the windows and holds, unless the caller gives them
 # from a deck of its own, one nsw at the reference for its on-resistance, and the fixture's
 # sampler for its capacitance. The switch's resistance is its AC current at 1 MHz with 1 V
 # across it, its gate at vdd, and the sampler's capacitance its AC current over 2 pi f.
@@ -338,7 +351,10 @@ proc characterise::phases {setup {windows {}}} {
     if {$windows eq {}} {
         return [dict merge $values [read_windows $output "the phases deck"]]
     }
-    dict merge $values [dict filter $windows key window1 window2]
+    foreach key {window1 window2 hold1 hold2} {
+        if {![dict exists $windows $key]} {error "the given windows have no $key"}
+    }
+    dict merge $values [dict filter $windows key window1 window2 hold1 hold2]
 }
 
 # Read the phases deck's switch and sampler
@@ -363,7 +379,7 @@ proc characterise::read_phases {output} {
 # Model parameters
 # The differential path sees the mean of a twin's two sides. Without an edges run the twins
 # take the synthesis value, as the integrating, bridging and pad capacitors always do. Each
-# phase's window, the switch and the sampler come from phases. A branch's series resistance
+# phase's window and hold, the switch and the sampler come from phases. A branch's series resistance
 # is its bottom switch's nsw in parallel plus its integrator's top switch's nsw in parallel,
 # which every branch of that integrator shares. I5's output keeps its loop bench load less
 # the sampler, which that load includes.
@@ -372,7 +388,7 @@ proc characterise::parameter_set {opamps edges nonlinear phases} {
     variable twin_branches
     set nominal [parameters::nominal [file join $root spice ladder_caps.spice]]
     set caps [dict get $nominal cap]
-    foreach key {window1 window2 switch sampler} {
+    foreach key {window1 window2 hold1 hold2 switch sampler} {
         if {![dict exists $phases $key]} {error "the phases give no $key"}
     }
     set skew 0.0
@@ -394,6 +410,8 @@ proc characterise::parameter_set {opamps edges nonlinear phases} {
     set values [dict create period 25e-9 \
         window1 [format %.6g [dict get $phases window1]] \
         window2 [format %.6g [dict get $phases window2]] \
+        hold1 [format %.6g [dict get $phases hold1]] \
+        hold2 [format %.6g [dict get $phases hold2]] \
         skew $skew nonlinear $nonlinear substeps $characterise::substeps \
         sampler [format %.6g $sampler] output [format %.6g $output] cap $caps]
     set switch [dict get $phases switch]
@@ -464,6 +482,8 @@ proc characterise::model {mode parameter_file folder {arrival {}}} {
 proc characterise::report_phases {phases} {
     puts [format "window1_ns = %.4f" [expr {1e9*[dict get $phases window1]}]]
     puts [format "window2_ns = %.4f" [expr {1e9*[dict get $phases window2]}]]
+    puts [format "hold1_ns = %.4f" [expr {1e9*[dict get $phases hold1]}]]
+    puts [format "hold2_ns = %.4f" [expr {1e9*[dict get $phases hold2]}]]
     puts [format "switch_ohm = %.2f" [dict get $phases switch]]
     puts [format "sampler_pf = %.4f" [expr {1e12*[dict get $phases sampler]}]]
 }

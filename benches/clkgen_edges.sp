@@ -8,22 +8,25 @@ Vclk clksource 0 PULSE(0 {vdd} 1n 0.2n 0.2n {duty*period-0.2n} {period})
 Rclk clksource clk 50
 
 * generator
-Xclkgen clk p1 p1d p2 p2d s1 s2 vdd vss clkgen
+Xclkgen clk p1 p1d p2 p2d p1in p2in s1 s2 vdd vss clkgen
 
 * vcm's dummy switches
-* The ladder's vcm compensation hangs its inverters on all four phases, so it loads them here as
+* The ladder's vcm compensation hangs its inverters on all six phases, so it loads them here as
 * it does in the filter.
 .include $ROOT/spice/ladder.spice
-Xcompensation channel p1 p1d p2 p2d vdd vss vcm_compensation
+Xcompensation channel p1 p1d p2 p2d p1in p2in vdd vss vcm_compensation
 
 * switch gates
-* Each early phase drives 40 nsw in the ladder and 16 switches in each of the five cmfb, and
-* each delayed phase 64 nsw. Their channels sit at vcm.
+* Each early phase drives 40 nsw in the ladder and 16 switches in each of the five cmfb, each
+* delayed phase 64 nsw, and each input phase the input twins' 4 top switches. Their channels
+* sit at vcm.
 vchannel channel 0 0.3
 Xgates1 channel channel p1 vss nsw m=40
 Xgates2 channel channel p2 vss nsw m=40
 Xgates1d channel channel p1d vss nsw m=64
 Xgates2d channel channel p2d vss nsw m=64
+Xgates1in channel channel p1in vss nsw m=4
+Xgates2in channel channel p2in vss nsw m=4
 Xcmfb1 channel p1 channel vss sg13_lv_nmos w=4u l=0.13u ng=2 m=80
 Xcmfb2 channel p2 channel vss sg13_lv_nmos w=4u l=0.13u ng=2 m=80
 
@@ -34,11 +37,20 @@ XCwire2 p1d vss cap_cmim w=25.8u l=25.8u
 XCwire3 p2 vss cap_cmim w=25.8u l=25.8u
 XCwire4 p2d vss cap_cmim w=25.8u l=25.8u
 
+* input phase wires, 0.1 pF a phase
+* The input twins sit beside I1, so each input phase's wire is about a tenth as long. With the
+* switches and vcm's dummy inverter each input phase carries about 0.25 pF.
+XCwire5 p1in vss cap_cmim w=8u l=8u
+XCwire6 p2in vss cap_cmim w=8u l=8u
+
+* Guess the phases with clk low
+.nodeset v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd} v(p1in)=0 v(p2in)={vdd}
+
 .option method=gear reltol=1e-4
 .tran 2p 126n
 
 .control
-save v(clk) v(p1) v(p1d) v(p2) v(p2d) v(vdd) i(vdd)
+save v(clk) v(p1) v(p1d) v(p2) v(p2d) v(p1in) v(p2in) v(vdd) i(vdd)
 run
 
 * set the thresholds from the supply
@@ -73,9 +85,35 @@ meas tran clear21 trig v(p2d) val=$&low fall=1 td=90n targ v(p1) val=$&low rise=
 meas tran window1 trig v(p1d) val=$&middle rise=1 td=75n targ v(p1) val=$&middle fall=1 td=75n
 meas tran window2 trig v(p2d) val=$&middle rise=1 td=75n targ v(p2) val=$&middle fall=1 td=90n
 
+* measure the holds, input phase fall to its network phase's fall
+* The network phases come from clk through the delay line, so they fall several ns after the
+* input phases, which fall at clk's own edges.
+meas tran hold1 trig v(p1in) val=$&middle fall=1 td=75n targ v(p1) val=$&middle fall=1 td=75n
+meas tran hold2 trig v(p2in) val=$&middle fall=1 td=90n targ v(p2) val=$&middle fall=1 td=90n
+
+* measure the input transfer, each input phase's high time
+meas tran transfer1 trig v(p1in) val=$&middle rise=1 td=75n targ v(p1in) val=$&middle fall=1 td=75n
+meas tran transfer2 trig v(p2in) val=$&middle rise=1 td=75n targ v(p2in) val=$&middle fall=1 td=90n
+
+* measure the input phases' non-overlap at 10 %
+meas tran input_gap12 trig v(p1in) val=$&low fall=1 td=75n targ v(p2in) val=$&low rise=1 td=75n
+meas tran input_gap21 trig v(p2in) val=$&low fall=1 td=90n targ v(p1in) val=$&low rise=1 td=90n
+
+* measure the clear gap between a delayed phase and the other input phase at 10 %
+meas tran input_clear12 trig v(p1d) val=$&low fall=1 td=75n targ v(p2in) val=$&low rise=1 td=75n
+meas tran input_clear21 trig v(p2d) val=$&low fall=1 td=90n targ v(p1in) val=$&low rise=1 td=90n
+
+* measure the input phases' edges
+meas tran p1in_rise trig v(p1in) val=$&low rise=1 td=75n targ v(p1in) val=$&high rise=1 td=75n
+meas tran p1in_fall trig v(p1in) val=$&high fall=1 td=75n targ v(p1in) val=$&low fall=1 td=75n
+meas tran p2in_rise trig v(p2in) val=$&low rise=1 td=75n targ v(p2in) val=$&high rise=1 td=75n
+meas tran p2in_fall trig v(p2in) val=$&high fall=1 td=90n targ v(p2in) val=$&low fall=1 td=90n
+
 * measure the delay from clk
 meas tran clk_to_p1 trig v(clk) val=$&middle rise=1 td=75n targ v(p1) val=$&middle rise=1 td=75n
 meas tran clk_to_p2 trig v(clk) val=$&middle fall=1 td=75n targ v(p2) val=$&middle rise=1 td=75n
+meas tran clk_to_p1in trig v(clk) val=$&middle fall=1 td=75n targ v(p1in) val=$&middle fall=1 td=75n
+meas tran clk_to_p2in trig v(clk) val=$&middle rise=1 td=90n targ v(p2in) val=$&middle fall=1 td=90n
 
 * measure supply current over two periods
 meas tran supply_current avg i(vdd) from=50n to=100n
@@ -105,6 +143,29 @@ let clear_min_ns = 1e9*vecmin(gaps)
 let gaps[0] = window1
 let gaps[1] = window2
 let window_min_ns = 1e9*vecmin(gaps)
+let gaps[0] = hold1
+let gaps[1] = hold2
+let hold_min_ns = 1e9*vecmin(gaps)
+let hold_max_ns = 1e9*vecmax(gaps)
+let gaps[0] = transfer1
+let gaps[1] = transfer2
+let transfer_min_ns = 1e9*vecmin(gaps)
+let gaps[0] = input_gap12
+let gaps[1] = input_gap21
+let input_gap_min_ns = 1e9*vecmin(gaps)
+let gaps[0] = input_clear12
+let gaps[1] = input_clear21
+let input_clear_min_ns = 1e9*vecmin(gaps)
+let edges = vector(4)
+let edges[0] = p1in_rise
+let edges[1] = p1in_fall
+let edges[2] = p2in_rise
+let edges[3] = p2in_fall
+let input_edge_max_ns = 1e9*vecmax(edges)
+let gaps[0] = clk_to_p1in
+let gaps[1] = clk_to_p2in
+let clk_to_input_min_ns = 1e9*vecmin(gaps)
+let clk_to_input_max_ns = 1e9*vecmax(gaps)
 let supply_ma = -1e3*supply_current
 let power_mw = supply_ma*supply
 echo "edge_max_ns = $&edge_max_ns"
@@ -113,6 +174,14 @@ echo "delayed_min_ns = $&delayed_min_ns"
 echo "delayed_max_ns = $&delayed_max_ns"
 echo "clear_min_ns = $&clear_min_ns"
 echo "window_min_ns = $&window_min_ns"
+echo "hold_min_ns = $&hold_min_ns"
+echo "hold_max_ns = $&hold_max_ns"
+echo "transfer_min_ns = $&transfer_min_ns"
+echo "input_gap_min_ns = $&input_gap_min_ns"
+echo "input_clear_min_ns = $&input_clear_min_ns"
+echo "input_edge_max_ns = $&input_edge_max_ns"
+echo "clk_to_input_min_ns = $&clk_to_input_min_ns"
+echo "clk_to_input_max_ns = $&clk_to_input_max_ns"
 echo "supply_ma = $&supply_ma"
 echo "power_mw = $&power_mw"
 .endc

@@ -25,7 +25,11 @@ if {[catch {
     # Measure the transistors
     set log [characterise::finish_deck $run $folder impulse]
     puts "filter_impulse: transistor run done"
-    whole::report [whole::printed $log {ready_us output_cm_offset_mv vcm_shift_mv vcm_ripple_mv}]
+    set printed [whole::printed $log {ready_us network_delay_ns output_cm_offset_mv vcm_shift_mv vcm_ripple_mv}]
+    whole::report $printed
+
+    # Read each sample 0.1 ns before its early phase falls
+    set edge [expr {$edge + [dict get $printed network_delay_ns] * 1e-9}]
     set transistor [whole::measured impulse.tcl [list impulse.txt $edge 12.5e-9 192 4 2] $folder]
     whole::report $transistor
     set transistor_f3db [expr {[dict get $transistor f3db_mhz]*1e6}]

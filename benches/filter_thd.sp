@@ -28,7 +28,7 @@ rinn sourcen vinn 200
 bstepp sourcep tonep v = time < 3.8u ? 0 : {-0.45*tone} * (1 - cos(3.14159265358979 * min((time - 3.8u) / 0.3u, 1))) * sin(2 * 3.14159265358979 * 3.3333333333meg * time)
 bstepn sourcen tonen v = time < 3.8u ? 0 : {0.45*tone} * (1 - cos(3.14159265358979 * min((time - 3.8u) / 0.3u, 1))) * sin(2 * 3.14159265358979 * 3.3333333333meg * time)
 
-.save v(voutp) v(voutn) v(reference) v(ready) v(vdd) i(vdd)
+.save v(voutp) v(voutn) v(reference) v(ready) v(vdd) i(vdd) v(xfilter.p2)
 
 .control
 * Keep trtol at 7
@@ -41,6 +41,14 @@ set xtrtol=7
 * The small record is the first tone period from 4.8 us, since only the fundamental is read.
 tran 25p 5.1u 0 200p uic
 meas tran ready_time when v(ready)=0.6 rise=1 td=50n
+
+* Find the network's phase end after the record's first edge
+* The network's phases come through clkgen's delay line, so p2 falls a hold after clk's rise.
+* Both records read the output 0.1 ns before each early phase falls.
+meas tran supply_level avg v(vdd) from=2500n to=2600n
+let half = 0.5 * supply_level
+meas tran network_fall when v(xfilter.p2)=$&half fall=1 td=2600.1n
+let network_delay_ns = (network_fall - 2600.1n) * 1e9
 let common = (v(voutp) + v(voutn)) / 2
 meas tran output_cm avg common from=2.6u to=3.79u
 meas tran reference_cm avg v(reference) from=2.6u to=3.79u
@@ -50,7 +58,7 @@ let ready_us = ready_time * 1e6
 * Read the filter's power without the sequencer, whose gates run in Icarus
 let analog_power_mw = -supply * supply_voltage * 1e3
 let output_cm_offset_mv = (output_cm - reference_cm) * 1e3
-print ready_us output_cm analog_power_mw output_cm_offset_mv
+print ready_us network_delay_ns output_cm analog_power_mw output_cm_offset_mv
 wrdata tone.txt v(voutp)-v(voutn)
 .endc
 .end

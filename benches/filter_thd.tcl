@@ -32,13 +32,18 @@ if {[catch {
     # Measure the transistors
     set log [characterise::finish_deck $run $folder tone]
     puts "filter_thd: transistor run done"
-    set printed [whole::printed $log {ready_us analog_power_mw output_cm_offset_mv}]
+    set printed [whole::printed $log {ready_us network_delay_ns analog_power_mw output_cm_offset_mv}]
     whole::report $printed
     if {$typical} {
         set power [expr {[dict get $printed analog_power_mw] + [dict get $sequencer sequencer_power_mw]}]
         puts [format "power_mw = %.6g" $power]
     }
-    set transistor [whole::measured distortion.tcl {tone.txt 2600.0e-9 12.5e-9 96 4 tone.txt 10 4800.0e-9} $folder]
+
+    # Read each sample 0.1 ns before its early phase falls
+    set delay [expr {[dict get $printed network_delay_ns] * 1e-9}]
+    set start [expr {2600.0e-9 + $delay}]
+    set small_start [expr {4800.0e-9 + $delay}]
+    set transistor [whole::measured distortion.tcl [list tone.txt $start 12.5e-9 96 4 tone.txt 10 $small_start] $folder]
     whole::report $transistor
 
     # Compare the model

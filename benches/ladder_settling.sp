@@ -52,9 +52,9 @@ rinp sourcep vinp 200
 rinn sourcen vinn 200
 
 * Blocks
-xclock clk p1 p1d p2 p2d s1 s2 vdd 0 clkgen
+xclock clk p1 p1d p2 p2d p1in p2in s1 s2 vdd 0 clkgen
 xbias enable ib1 ib2 ib3 ib4 ib5 vdd 0 bias
-xladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd 0 ladder
+xladder vinp vinn voutp voutn p1 p1d p2 p2d p1in p2in rst ib1 ib2 ib3 ib4 ib5 vcm vdd 0 ladder
 
 * Start from a cold power-up
 .option method=gear reltol=1e-4 klu

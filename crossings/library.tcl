@@ -116,8 +116,8 @@ proc crossings::duty_root {folder duty} {
     set bench [file join $folder benches filter_thd.tcl]
     set text [slurp $bench]
     set text [rewrite $text "source \[file join" "source [list $record]\nsource \[file join" 1 $bench]
-    set text [rewrite $text "{tone.txt 2600.0e-9 12.5e-9 96 4 tone.txt 10 4800.0e-9}" \
-        "\[list \[set phases \[phase_record::write \$folder tone.txt 2600.0e-9 $duty\]\] 2600.0e-9 12.5e-9 96 4 \$phases 10 4800.0e-9\]" \
+    set text [rewrite $text "\[list tone.txt \$start 12.5e-9 96 4 tone.txt 10 \$small_start\]" \
+        "\[list \[set phases \[phase_record::write \$folder tone.txt \$start $duty\]\] \$start 12.5e-9 96 4 \$phases 10 \$small_start\]" \
         1 $bench]
     spill $bench $text
 }

@@ -194,5 +194,11 @@ The plan was reviewed before design work started. Each finding below has a faili
      - Every block bench takes ib from the bias cell, and the bias is designed for what the op-amps need.
      - opamp_loop, core_loop, opamp_rails, filter_noise and the model's characterisation with the bias cell
      - open: every block bench now takes ib from the bias cell at its corner through benches/bias_feed.spice (``signoff sim`` of opamp_loop, core_loop, opamp_rails and filter_noise at every corner, 2026-12-24, and the note on the block benches' ideal bias); at ss_cold the drawn core's loop crosses at 68.8 MHz against 91.9 MHz, every loop row holds, model_f3db at ss_cold moves from 0.72 % to 0.47 %, and snr at ss_hot falls to 49.98 dB against 50 dB, now pending; the bias keeps its constant-gm law, since a law that follows absolute temperature narrows only the spread between ss_hot and ss_cold (the note on the bias's temperature law)
+   * - C1
+     - A continuous-time multisine sees the passband tilt up, 0.53 dB of ripple at tt.
+     - serious
+     - Input phases at clk's edges, the network's phases a hold later.
+     - filter_multitone (ripple_continuous), clkgen_edges (clock_hold)
+     - closed: 0.405 dB at worst, ss_cold (``signoff run``, 2026-12-25)
 
 Findings S1 to S3 come from a second reading of the plan, D1 to D6 from its review of the drawn core, the model and the logic, and L1 to L7 from a review of the landed filter against an ideal bilinear elliptic.

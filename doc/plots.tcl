@@ -29,6 +29,24 @@ namespace eval plots {
 
 source [file join $plots::root model model.tcl]
 
+# Network phase delay of a run
+# The bench reads each sample 0.1 ns before its early phase falls, a delay after the clock's
+# edge that its deck prints as network_delay_ns in the log beside the waveform.
+proc plots::network_delay {path} {
+    set log "[file rootname $path].log"
+    if {![file readable $log]} {
+        error "$log, the deck's log beside [file tail $path], is missing"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set delays [regexp -all -inline -line {^\s*network_delay_ns\s*=\s*(\S+)\s*$} $text]
+    if {[llength $delays] != 2 || ![string is double -strict [lindex $delays 1]]} {
+        error "$log does not print network_delay_ns once as a number"
+    }
+    expr {[lindex $delays 1] * 1e-9}
+}
+
 # Transistor impulse response
 # Sample the differential output from the impulse on, less the baseline before it.
 proc plots::impulse_response {path} {
@@ -37,7 +55,8 @@ proc plots::impulse_response {path} {
     variable impulse_count
     variable impulse_before
     set wave [spectrum::read_wave $path]
-    spectrum::impulse_record $wave $impulse_start $period $impulse_count $impulse_before
+    set start [expr {$impulse_start + [network_delay $path]}]
+    spectrum::impulse_record $wave $start $period $impulse_count $impulse_before
 }
 
 # Model impulse response
@@ -104,7 +123,8 @@ proc plots::tone_record {path} {
     variable tone_start
     variable period
     variable tone_count
-    spectrum::sample [spectrum::read_wave $path] $tone_start $period $tone_count
+    set start [expr {$tone_start + [network_delay $path]}]
+    spectrum::sample [spectrum::read_wave $path] $start $period $tone_count
 }
 
 # Corners of a run

@@ -82,7 +82,8 @@ proc model::simulate {parameter_path stimulus workdir tag {trace 0} {arrival {}}
     set binary [compile $workdir]
 
     # Write the stimulus
-    # Samples with no arrival given hold over the whole window, which a half period covers.
+    # Samples with no arrival given hold from the window's start, since a half period covers
+    # the input twins' whole time on I1's summing node.
     set stimulus_path [file join $workdir $tag.stimulus]
     set channel [open $stimulus_path w]
     switch -- [lindex $stimulus 0] {
@@ -133,8 +134,8 @@ proc model::rate {values} {
 # Impulse figures
 # The record is cut and measured as the whole-filter bench does: samples from the impulse
 # on, less the mean of the samples before it, then the lowpass figures relative to DC. Given an
-# arrival, each sample reaches the input branch that long before its window ends, as the
-# bench's input edge does.
+# arrival, each sample reaches the input branch that long before the input twins leave I1's
+# summing node at the input phase's fall, as the bench's input edge does.
 proc model::impulse {parameter_path workdir {arrival {}}} {
     variable impulse_height
     variable impulse_count

@@ -7,10 +7,11 @@ namespace eval parameters {
     variable title "# sawladder model parameters, written by "
 
     # Entries of the file
-    # window1 and window2 are each phase's settling time, sampler the ADC's sampling capacitor
-    # per side and output the rest of I5's output load. switch NAME gives a switched branch's
-    # series resistance per side in its transfer phase.
-    variable scalars {period window1 window2 skew nonlinear substeps sampler output}
+    # window1 and window2 are each phase's settling time, hold1 and hold2 how long before each
+    # window's end the input branch's twins leave I1's summing node, sampler the ADC's sampling
+    # capacitor per side and output the rest of I5's output load. switch NAME gives a switched
+    # branch's series resistance per side in its transfer phase.
+    variable scalars {period window1 window2 hold1 hold2 skew nonlinear substeps sampler output}
     variable twins {in t1 e21 d12 d32 e23 e43 d34 d54 t5 e45}
     variable bridges {b13 b31 b35 b53}
     variable opamp_fields {gain ugf pole2 slew cubic}
@@ -107,7 +108,8 @@ proc parameters::kind {key} {
 }
 
 # Check a whole set
-# Each phase's window must fit the shorter half period that the skew leaves.
+# Each phase's window must fit the shorter half period that the skew leaves, and its hold
+# must end inside it.
 proc parameters::check {values where} {
     variable scalars
     variable twins
@@ -136,6 +138,12 @@ proc parameters::check {values where} {
         set skew [dict get $values skew]
         if {$window > $period/2.0 - abs($skew)} {
             error "$where: $key $window does not fit half of period $period with skew $skew"
+        }
+    }
+    foreach key {hold1 hold2} window {window1 window2} {
+        set hold [dict get $values $key]
+        if {$hold >= [dict get $values $window]} {
+            error "$where: $key $hold is not shorter than $window [dict get $values $window]"
         }
     }
     return $values
@@ -224,8 +232,9 @@ proc parameters::read {path} {
 # Write a nominal file from the command line
 # tclsh model/parameters.tcl LADDER_CAPS OUT KEY VALUE ... sets the scalars, one op-amp set
 # for all five and one series resistance (key switch) for every switched branch, for example
-# period 25e-9 window1 11.6e-9 window2 11.6e-9 skew 0 nonlinear 1 substeps 16 sampler 1e-12
-# output 1e-12 switch 150 gain 3000 ugf 8e8 pole2 4e8 slew 3e8 cubic 0.5.
+# period 25e-9 window1 11.6e-9 window2 11.6e-9 hold1 5e-9 hold2 5e-9 skew 0 nonlinear 1
+# substeps 16 sampler 1e-12 output 1e-12 switch 150 gain 3000 ugf 8e8 pole2 4e8 slew 3e8
+# cubic 0.5.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2 || [llength $argv] % 2} {
         puts stderr "usage: tclsh model/parameters.tcl LADDER_CAPS OUT KEY VALUE ..."

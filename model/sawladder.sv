@@ -36,6 +36,7 @@ module sawladder_model;
   // Parameters, per side of the differential path
   real period, skew, sampler, output_load;
   real window [0:1];
+  real hold [0:1];
   integer nonlinear, substeps;
   real capacitor [0:BRANCHES-1][0:1];
   real resistance [0:BRANCHES-1];
@@ -56,12 +57,13 @@ module sawladder_model;
   real bottom [0:BRANCHES-1][0:STATES-1];
   real kick;
 
-  // Exact step of the linear network on each phase
+  // Exact steps of the linear network on each phase
+  // Stage 0 runs with the input twins on I1's summing node, stage 1 after their freeze.
   real jacobian [0:STATES-1][0:STATES-1];
-  real phi [0:1][0:STATES-1][0:STATES-1];
-  real gamma1 [0:1][0:STATES-1][1:5];
-  real gamma2 [0:1][0:STATES-1][1:5];
-  integer steps;
+  real phi [0:1][0:1][0:STATES-1][0:STATES-1];
+  real gamma1 [0:1][0:1][0:STATES-1][1:5];
+  real gamma2 [0:1][0:1][0:STATES-1][1:5];
+  integer steps [0:1][0:1];
   integer arrival_steps [0:1];
 
   // Scratch of the exponential
@@ -145,7 +147,7 @@ module sawladder_model;
 
   // Read the parameter file
   // The runner has checked the file strictly. Check again that every entry arrived.
-  integer seen_scalar [0:7];
+  integer seen_scalar [0:9];
   integer seen_capacitor [0:BRANCHES-1][0:1];
   integer seen_switch [0:BRANCHES-1];
   integer seen_integrating [1:5], seen_pad [1:5], seen_opamp [1:5];
@@ -243,21 +245,27 @@ module sawladder_model;
         end else if (label == "window2") begin
           window[1] = value;
           seen_scalar[2]++;
+        end else if (label == "hold1") begin
+          hold[0] = value;
+          seen_scalar[3]++;
+        end else if (label == "hold2") begin
+          hold[1] = value;
+          seen_scalar[4]++;
         end else if (label == "skew") begin
           skew = value;
-          seen_scalar[3]++;
+          seen_scalar[5]++;
         end else if (label == "nonlinear") begin
           nonlinear = $rtoi(value);
-          seen_scalar[4]++;
+          seen_scalar[6]++;
         end else if (label == "substeps") begin
           substeps = $rtoi(value);
-          seen_scalar[5]++;
+          seen_scalar[7]++;
         end else if (label == "sampler") begin
           sampler = value;
-          seen_scalar[6]++;
+          seen_scalar[8]++;
         end else if (label == "output") begin
           output_load = value;
-          seen_scalar[7]++;
+          seen_scalar[9]++;
         end else begin
           $fatal(1, "%s line %0d has an unknown entry: %s", parameter_path, number, label);
         end
@@ -266,9 +274,9 @@ module sawladder_model;
     $fclose(file);
 
     // Check that every entry came exactly once
-    for (k = 0; k < 8; k++)
+    for (k = 0; k < 10; k++)
       if (seen_scalar[k] != 1)
-        $fatal(1, "%s does not give period, window1, window2, skew, nonlinear, substeps, sampler and output once each",
+        $fatal(1, "%s does not give period, window1, window2, hold1, hold2, skew, nonlinear, substeps, sampler and output once each",
                parameter_path);
     for (k = 1; k <= 5; k++)
       if (seen_integrating[k] != 1 || seen_pad[k] != 1 || seen_opamp[k] != 1)
@@ -284,12 +292,17 @@ module sawladder_model;
     for (k = 0; k < 2; k++)
       if (substeps < 1 || window[k] <= 0.0 || window[k] > period / 2.0 - (skew < 0.0 ? -skew : skew))
         $fatal(1, "%s gives no usable window on phase %0d", parameter_path, k + 1);
+    for (k = 0; k < 2; k++)
+      if (hold[k] <= 0.0 || hold[k] >= window[k])
+        $fatal(1, "%s gives no hold inside the window on phase %0d", parameter_path, k + 1);
   endtask
 
   // Read the stimulus
   // Either "samples COUNT ARRIVAL" and one input per half period, or "tone AMPLITUDE FREQUENCY
-  // COUNT". Each sample reaches the input branch ARRIVAL seconds before its window ends, and
-  // an arrival of a whole window or more holds it over the window.
+  // COUNT". Each sample reaches the input branch ARRIVAL seconds before the input twins leave
+  // I1's summing node, and an arrival of their whole time there or more holds it over that time.
+  // An arrival after the freeze is refused, since such an input reaches the twins only in the
+  // next half period.
   task automatic read_stimulus;
     integer file, code, n;
     real value;
@@ -303,8 +316,10 @@ module sawladder_model;
     code = $sscanf(header, "%s", stimulus_kind);
     if (code == 1 && stimulus_kind == "samples") begin
       code = $sscanf(header, "%s %d %f", word, count, arrival);
-      if (code != 3 || count < 1 || arrival < 0.0)
+      if (code != 3 || count < 1)
         $fatal(1, "stimulus %s gives no sample count and arrival", stimulus_path);
+      if (arrival < 0.0)
+        $fatal(1, "stimulus %s gives an arrival of %g s, after the input twins' freeze", stimulus_path, arrival);
       samples = new[count];
       for (n = 0; n < count; n++) begin
         if ($fscanf(file, "%f", value) != 1)
@@ -321,9 +336,10 @@ module sawladder_model;
     $fclose(file);
   endtask
 
-  // Input at the edge that ends half period n
-  // Phase 1 ends on even n, phase 2 on odd n, whose edge comes skew late. The skew moves
-  // only the sampling instant, and each phase keeps its own settling window.
+  // Input at the input phase's fall in half period n
+  // Both input twins freeze as their input phase falls, p1in on even n and p2in on odd n,
+  // whose fall comes skew late. The skew moves only the sampling instant, and each phase
+  // keeps its own settling window.
   function automatic real input_at(input integer n);
     real time_of_edge;
     if (stimulus_kind == "samples") return samples[n];
@@ -334,8 +350,10 @@ module sawladder_model;
   // Build the summing node network
   // Twin a transfers on phase 1 and twin b on phase 2: in spice/ladder.spice twin a's top
   // plate meets the summing node through top_switch on p1 (xtap, xtan), twin b's on p2, as
-  // the twin_ratio bench also states. A node keeps its integrating capacitor, pad, op-amp
-  // input and bridging branches, whose charge stay q it holds across phases, so
+  // the twin_ratio bench also states. The input branch's twins have their own top-plate
+  // switches on p1in and p2in (input_top_switch), which fall the hold before p1 and p2. A
+  // node keeps its integrating capacitor, pad, op-amp input and bridging branches, whose
+  // charge stay q it holds across phases, so
   //   stay v = stay q + integrating x - sum of bridging c x.
   // A twin's bottom plate sits at -c x / C of its source when delay-free, at vcm when
   // delayed, and at -c u / C for the input branch, with c signed and C its size.
@@ -383,8 +401,9 @@ module sawladder_model;
   // dy/dt = -unity v - first_pole y and dx/dt = second_pole (y - x), with the op-amp input
   // e = -v. Each twin of phase p passes i = (t + bottom z - v) / R from its top plate to its
   // summing node, so C dt/dt = -i and stay dq/dt = sum of i. The input holds.
-  // The nonlinearity enters as a drive on y.
-  task automatic define_jacobian(input integer p);
+  // The nonlinearity enters as a drive on y. In stage 1 the input twins have left the
+  // summing node and pass no current.
+  task automatic define_jacobian(input integer p, input integer stage);
     integer i, j, k, b, r;
     real conductance;
     for (i = 0; i < STATES; i++)
@@ -396,7 +415,7 @@ module sawladder_model;
       jacobian[X+k-1][X+k-1] = -second_pole[k];
     end
     for (b = 0; b < BRANCHES; b++)
-      if (kind[b] != COUPLING) begin
+      if (kind[b] != COUPLING && !(kind[b] == INPUT && stage == 1)) begin
         r = row[b];
         conductance = 1.0 / resistance[b];
         for (j = 0; j < STATES; j++) begin
@@ -408,14 +427,14 @@ module sawladder_model;
       end
   endtask
 
-  // Exponential step of length h on phase p
+  // Exponential step of length h on phase p in stage stage
   // phi = exp(J h), gamma1 = integral of exp(J s) ds over h, and gamma2 = integral of
   // exp(J (h - s)) s ds over h, divided by h, each taken on the forced states y. The
   // Taylor series runs on h / 2^s with |J h / 2^s| under 0.5, then s doublings rebuild h.
-  task automatic exponential(input integer p, input real h);
+  task automatic exponential(input integer p, input integer stage, input real h);
     integer i, j, k, m, term, halvings;
     real norm, sum, short, factorial;
-    define_jacobian(p);
+    define_jacobian(p, stage);
     norm = 0.0;
     for (i = 0; i < STATES; i++) begin
       sum = 0.0;
@@ -488,12 +507,12 @@ module sawladder_model;
       short = 2.0 * short;
     end
 
-    // Keep the step of phase p
+    // Keep the step of phase p and stage
     for (i = 0; i < STATES; i++) begin
-      for (j = 0; j < STATES; j++) phi[p][i][j] = phi_step[i][j];
+      for (j = 0; j < STATES; j++) phi[p][stage][i][j] = phi_step[i][j];
       for (m = 1; m <= 5; m++) begin
-        gamma1[p][i][m] = gamma1_step[i][m];
-        gamma2[p][i][m] = gamma2_step[i][m] / h;
+        gamma1[p][stage][i][m] = gamma1_step[i][m];
+        gamma2[p][stage][i][m] = gamma2_step[i][m] / h;
       end
     end
   endtask
@@ -526,10 +545,10 @@ module sawladder_model;
     end
   endtask
 
-  // Advance the network by one step on phase p
+  // Advance the network by one step on phase p in stage stage
   // The linear network steps exactly. With the nonlinearity on, the drive is held over
   // the step and then corrected by its change, a second-order exponential Runge-Kutta step.
-  task automatic advance(input integer p);
+  task automatic advance(input integer p, input integer stage);
     integer i, k, m;
     real sum;
     for (i = 0; i < STATES; i++) probe[i] = z[i];
@@ -537,8 +556,8 @@ module sawladder_model;
     for (m = 1; m <= 5; m++) drive_start[m] = drive_now[m];
     for (i = 0; i < STATES; i++) begin
       sum = 0.0;
-      for (k = 0; k < STATES; k++) sum += phi[p][i][k] * z[k];
-      for (m = 1; m <= 5; m++) sum += gamma1[p][i][m] * drive_start[m];
+      for (k = 0; k < STATES; k++) sum += phi[p][stage][i][k] * z[k];
+      for (m = 1; m <= 5; m++) sum += gamma1[p][stage][i][m] * drive_start[m];
       trial[i] = sum;
     end
     if (nonlinear) begin
@@ -546,7 +565,7 @@ module sawladder_model;
       drive;
       for (i = 0; i < STATES; i++) begin
         sum = trial[i];
-        for (m = 1; m <= 5; m++) sum += gamma2[p][i][m] * (drive_now[m] - drive_start[m]);
+        for (m = 1; m <= 5; m++) sum += gamma2[p][stage][i][m] * (drive_now[m] - drive_start[m]);
         trial[i] = sum;
       end
     end
@@ -556,9 +575,11 @@ module sawladder_model;
   // One half period
   // The twins of the last phase leave with their charge and those of this phase join: a
   // delay-free twin empty, a delayed one holding -c x(n-1) of its source, and the input's
-  // holding -c u(n-1), each over its size C. Each summing node keeps q. The ADC's cleared sampler then meets the
-  // output, and the network settles over this phase's window. With no switch resistance
-  // and no sampler this is the charge equation
+  // holding -c u(n-1), each over its size C. Each summing node keeps q. The ADC's cleared
+  // sampler then meets the output, and the network settles over this phase's window. The
+  // input twins leave I1's summing node the phase's hold before the window's end, so u(n) is
+  // their top-plate charge at that freeze and the rest of the network settles on it. With
+  // no switch resistance and no sampler this is the charge equation
   //   total v(n) - stay v(n-1) = integrating (x(n) - x(n-1))
   //     - sum of free and bridging c x(n) + sum of bridging c x(n-1)
   //     - sum of delayed c x(n-1) - input c (u(n) + u(n-1)).
@@ -581,17 +602,20 @@ module sawladder_model;
         default: ;
       endcase
     end
-    z[U] = arrival_steps[p] < steps ? input_previous : input_now;
+    z[U] = arrival_steps[p] < steps[p][0] ? input_previous : input_now;
 
     // Share the sampler's charge
     z[X+4] = kick * z[X+4];
 
-    // Settle over the window
+    // Settle up to the input twins' freeze
     // Take the new input at its arrival.
-    for (s = 0; s < steps; s++) begin
-      if (s == steps - arrival_steps[p]) z[U] = input_now;
-      advance(p);
+    for (s = 0; s < steps[p][0]; s++) begin
+      if (s == steps[p][0] - arrival_steps[p]) z[U] = input_now;
+      advance(p, 0);
     end
+
+    // Settle over the hold
+    for (s = 0; s < steps[p][1]; s++) advance(p, 1);
 
     // Keep the summing nodes at the window's end
     for (k = 0; k < STATES; k++) probe[k] = z[k];
@@ -601,6 +625,7 @@ module sawladder_model;
 
   // Run the model
   integer n, k, b;
+  real substep;
 
   initial begin
     if (!$value$plusargs("parameters=%s", parameter_path)) $fatal(1, "no +parameters=PATH");
@@ -610,7 +635,7 @@ module sawladder_model;
 
     // Read the inputs
     define_branches;
-    for (k = 0; k < 8; k++) seen_scalar[k] = 0;
+    for (k = 0; k < 10; k++) seen_scalar[k] = 0;
     for (k = 1; k <= 5; k++) begin
       seen_integrating[k] = 0;
       seen_pad[k] = 0;
@@ -626,20 +651,41 @@ module sawladder_model;
     read_stimulus;
 
     // Prepare both phases
-    // With the nonlinearity off the network is linear, so one exact step spans each window.
+    // With the nonlinearity on, each window takes substeps of one length and the input twins
+    // freeze at the substep nearest the hold before its end. With it off the network is
+    // linear, and two exact steps place the freeze exactly, one up to it and one over the hold.
     define_network;
     define_opamps;
-    steps = nonlinear ? substeps : 1;
-    exponential(0, window[0] / steps);
-    exponential(1, window[1] / steps);
-
-    // Count each phase's substeps after the input's arrival
-    // The linear model takes one step a window, so it can't place an arrival inside one.
     for (k = 0; k < 2; k++) begin
-      if (arrival >= window[k]) arrival_steps[k] = steps;
-      else if (!nonlinear) $fatal(1, "an arrival inside the window needs the nonlinear model's substeps");
-      else arrival_steps[k] = $rtoi(arrival / (window[k] / steps) + 0.5);
-      if (arrival_steps[k] < 1) $fatal(1, "an arrival under half a substep before the window's end");
+      if (nonlinear) begin
+        substep = window[k] / substeps;
+        steps[k][1] = $rtoi(hold[k] / substep + 0.5);
+        steps[k][0] = substeps - steps[k][1];
+        if (steps[k][1] < 1)
+          $fatal(1, "hold%0d %g is under half a substep of %g", k + 1, hold[k], substep);
+        if (steps[k][0] < 1)
+          $fatal(1, "hold%0d %g leaves the input twins under half a substep of window%0d %g",
+                 k + 1, hold[k], k + 1, window[k]);
+        exponential(k, 0, substep);
+        exponential(k, 1, substep);
+      end else begin
+        steps[k][0] = 1;
+        steps[k][1] = 1;
+        exponential(k, 0, window[k] - hold[k]);
+        exponential(k, 1, hold[k]);
+      end
+    end
+
+    // Count each phase's substeps from the input's arrival to the freeze
+    // The linear model takes one step to the freeze, so it can't place an arrival inside it.
+    // An arrival after the freeze would be negative, which read_stimulus refuses, since such
+    // an input reaches the twins only in the next half period.
+    for (k = 0; k < 2; k++) begin
+      if (arrival >= window[k] - hold[k]) arrival_steps[k] = steps[k][0];
+      else if (!nonlinear) $fatal(1, "an arrival while the input twins are on I1's summing node needs the nonlinear model's substeps");
+      else arrival_steps[k] = $rtoi(arrival / (window[k] / substeps) + 0.5);
+      if (arrival_steps[k] > steps[k][0]) arrival_steps[k] = steps[k][0];
+      if (arrival_steps[k] < 1) $fatal(1, "an arrival under half a substep before the input twins' freeze");
     end
 
     // Start at rest
@@ -667,7 +713,8 @@ module sawladder_model;
     end
     $fclose(output_file);
     if (trace_file != 0) $fclose(trace_file);
-    $display("sawladder_model: %0d half periods, %0d steps a window", count, steps);
+    $display("sawladder_model: %0d half periods, %0d steps a window, %0d and %0d of them after the freeze",
+             count, steps[0][0] + steps[0][1], steps[0][1], steps[1][1]);
     $finish;
   end
 

@@ -27,6 +27,14 @@ xvcm1 top vcm gvcm vss nsw
 xvcm2 top vcm gvcm vss nsw
 .ends top_switch
 
+* Input top plate switches
+* The input twins' top plates leave the summing node and vcm on the input phases, which fall at
+* the clock's edges, several ns before the early phases. One nsw a side serves their 0.32 pF.
+.subckt input_top_switch top sum vcm gsum gvcm vss
+xsum top sum gsum vss nsw
+xvcm top vcm gvcm vss nsw
+.ends input_top_switch
+
 * Wire load estimates
 * Metal2 at 0.2 um width has 18.18 aF/um2 and 34.8 aF/um of fringe in the kit's Magic
 * extraction rules (defaultareacap, defaultperimeter), about 0.073 fF per um of wire.
@@ -88,18 +96,19 @@ xsurround sump sumn outp outn topap topan topbp topbn vcm p1 p2 rst vss integrat
 * vcm charge compensation
 * Each vcm-side switch drops its channel and overlap charge into vcm as it opens and takes it
 * back as it closes, and the non-overlap puts every closing 0.3 to 0.4 ns after the openings
-* of the other phase. One phase opens 20 top-side nsw (early phase) and 30 bottom-side nsw
-* (delayed phase) on vcm. A dummy of the same length with both ends on vcm, gated by the
-* inverse of the same phase, closes as they open and opens as they close, so it takes the
-* dropped charge at the same edge. Three quarters of the switches' width cut the dip on vcm
-* further than half did (the note on vcm's ripple). The dummies and their inverters add about
-* 7 pF of switched gate by their area, an estimated 0.4 mW of clock power at tt.
-.subckt vcm_compensation vcm p1 p1d p2 p2d vdd vss
+* of the other phase. One phase opens 20 top-side nsw (early phase), 2 input top-side nsw (input
+* phase) and 30 bottom-side nsw (delayed phase) on vcm. A dummy of the same length with both
+* ends on vcm, gated by the inverse of the same phase, closes as they open and opens as they
+* close, so it takes the dropped charge at the same edge. Three quarters of the switches' width
+* cut the dip on vcm further than half did (the note on vcm's ripple). The dummies and their
+* inverters add about 7 pF of switched gate by their area, an estimated 0.4 mW of clock power at
+* tt.
+.subckt vcm_compensation vcm p1 p1d p2 p2d p1in p2in vdd vss
 
 * Inverse phases
 * The early inverters are 0.375 of clkgen's last stage (96 um and 240 um) and drive 300 um of
 * dummy against its 800 um of nsw, so their edges keep pace with p1 and p2. The delayed ones
-* are 1.5 times wider for 450 um.
+* are 1.5 times wider for 450 um, and the input ones a tenth as wide for 30 um.
 xinverse1n inverse1 p1 vss vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
 xinverse1p inverse1 p1 vdd vdd sg13_lv_pmos w=90u l=0.13u ng=15 m=1
 xinverse2n inverse2 p2 vss vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
@@ -108,13 +117,20 @@ xinverse1dn inverse1d p1d vss vss sg13_lv_nmos w=54u l=0.13u ng=9 m=1
 xinverse1dp inverse1d p1d vdd vdd sg13_lv_pmos w=135u l=0.13u ng=22 m=1
 xinverse2dn inverse2d p2d vss vss sg13_lv_nmos w=54u l=0.13u ng=9 m=1
 xinverse2dp inverse2d p2d vdd vdd sg13_lv_pmos w=135u l=0.13u ng=22 m=1
+xinverse1in inverse1in p1in vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+xinverse1ip inverse1in p1in vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 m=1
+xinverse2in inverse2in p2in vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+xinverse2ip inverse2in p2in vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 m=1
 
 * Dummies
-* Three quarters of 20 top-side nsw (400 um) and of 30 bottom-side nsw (600 um) a phase.
+* Three quarters of 20 top-side nsw (400 um), of 30 bottom-side nsw (600 um) and of 2 input
+* top-side nsw (40 um) a phase.
 xdummy1 vcm inverse1 vcm vss sg13_lv_nmos w=300u l=0.25u ng=120 m=1
 xdummy2 vcm inverse2 vcm vss sg13_lv_nmos w=300u l=0.25u ng=120 m=1
 xdummy1d vcm inverse1d vcm vss sg13_lv_nmos w=450u l=0.25u ng=180 m=1
 xdummy2d vcm inverse2d vcm vss sg13_lv_nmos w=450u l=0.25u ng=180 m=1
+xdummy1in vcm inverse1in vcm vss sg13_lv_nmos w=30u l=0.25u ng=12 m=1
+xdummy2in vcm inverse2in vcm vss sg13_lv_nmos w=30u l=0.25u ng=12 m=1
 .ends vcm_compensation
 
 * Ladder
@@ -122,10 +138,10 @@ xdummy2d vcm inverse2d vcm vss sg13_lv_nmos w=450u l=0.25u ng=180 m=1
 * Twin a of each switched branch transfers on phase 1, twin b on phase 2. A branch is direct when
 * its source's p side feeds the p summing node. Direct delay-free and unswitched branches invert,
 * direct delayed branches do not, and crossed ones do the opposite.
-.subckt ladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss
+.subckt ladder vinp vinn voutp voutn p1 p1d p2 p2d p1in p2in rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss
 
 * Compensate the vcm-side switches
-xcompensation vcm p1 p1d p2 p2d vdd vss vcm_compensation
+xcompensation vcm p1 p1d p2 p2d p1in p2in vdd vss vcm_compensation
 
 * Integrators
 xi1 sum1p sum1n out1p out1n top1ap top1an top1bp top1bn vcm p1 p2 rst ib1 vdd vss integrator
@@ -158,14 +174,21 @@ xp5p sum5p vss vss cap_p5
 xp5n sum5n vss vss cap_p5
 
 * Input branch into I1
-* Each twin samples one input on the other phase and dumps on the opposite input, so I1 receives C (vin(n) + vin(n-1)).
-xinap top1ap inap vss cap_in_a
+* Each twin samples one input on the other phase and dumps on the opposite input, so I1 receives
+* C (vin(n) + vin(n-1)). Its top plate leaves the summing node and vcm on the input phases, so
+* both samples are taken at the clock's edge and the network settles on a frozen input charge
+* until the early phase falls.
+xinap topinap inap vss cap_in_a
+xinaptop topinap sum1p vcm p1in p2in vss input_top_switch
 xinapswitch inap vinp vinn p2d p1d vss bottom_switch
-xinbp top1bp inbp vss cap_in_b
+xinbp topinbp inbp vss cap_in_b
+xinbptop topinbp sum1p vcm p2in p1in vss input_top_switch
 xinbpswitch inbp vinp vinn p1d p2d vss bottom_switch
-xinan top1an inan vss cap_in_a
+xinan topinan inan vss cap_in_a
+xinantop topinan sum1n vcm p1in p2in vss input_top_switch
 xinanswitch inan vinn vinp p2d p1d vss bottom_switch
-xinbn top1bn inbn vss cap_in_b
+xinbn topinbn inbn vss cap_in_b
+xinbntop topinbn sum1n vcm p2in p1in vss input_top_switch
 xinbnswitch inbn vinn vinp p1d p2d vss bottom_switch
 
 * Termination of I1, delay-free, direct

@@ -3,12 +3,12 @@
 .subckt sawladder vinp vinn voutp voutn vcm clk en rst_n ready s1 s2 vdd vss
 
 * Clock, sequencer and bias
-xclock clk p1 p1d p2 p2d s1 s2 vdd vss clkgen
+xclock clk p1 p1d p2 p2d p1in p2in s1 s2 vdd vss clkgen
 xctrl clk en rst_n bias_en rst ready vdd vss ctrl
 xbias bias_en ib1 ib2 ib3 ib4 ib5 vdd vss bias
 
 * Filter
-xladder vinp vinn voutp voutn p1 p1d p2 p2d rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss ladder
+xladder vinp vinn voutp voutn p1 p1d p2 p2d p1in p2in rst ib1 ib2 ib3 ib4 ib5 vcm vdd vss ladder
 
 * Decouple the common-mode reference
 * Every switch on vcm kicks it at each phase's edges, and the dummies in the ladder take only

@@ -126,7 +126,7 @@ test duty-root {the bench copy clocks the fixture at the duty and reads each pha
     set tone [crossings::slurp [file join $copy benches filter_thd.tcl]]
     list [regexp {pulse\(0 \{vdd\} 0 0.2n 0.2n 13.05n 25n\)} $fixture] \
         [regexp {phase_record::write \$folder impulse.txt \$edge 0.53} $impulse] \
-        [regexp -all {phase_record::write \$folder tone.txt 2600.0e-9 0.53\]\] 2600.0e-9 12.5e-9 96 4 \$phases 10 4800.0e-9} $tone] \
+        [regexp -all {phase_record::write \$folder tone.txt \$start 0.53\]\] \$start 12.5e-9 96 4 \$phases 10 \$small_start} $tone] \
         [file type [file join $copy spice]] [file type [file join $copy benches]]
 } -result {1 1 1 link directory}
 

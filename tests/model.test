@@ -142,9 +142,9 @@ test nominal-no-input {a capacitor file without the op-amp input capacitance fai
 
 puts "model: parameter files"
 test read-plausible {the plausible set reads whole} -body {
-    list [dict get $plausible period] [dict get $plausible substeps] \
+    list [dict get $plausible period] [dict get $plausible substeps] [dict get $plausible hold2] \
         [dict get $plausible opamp 5 cubic] [llength [dict keys [dict get $plausible cap]]]
-} -result {25e-9 16 0.5 37}
+} -result {25e-9 16 5e-9 0.5 37}
 
 test plausible-current {the plausible case holds the capacitor file's nominal values} -body {
     # Write the case again with model/parameters.tcl when the synthesis changes a capacitor.
@@ -199,6 +199,40 @@ test read-no-window {a file without phase 2's window fails} -body {
     parameters::read [without no_window window2]
 } -returnCodes error -match glob -result {*has no window2}
 
+test read-no-hold {a file without phase 1's hold fails} -body {
+    parameters::read [without no_hold hold1]
+} -returnCodes error -match glob -result {*has no hold1}
+
+test read-garbled-hold {a garbled hold fails on its line} -body {
+    parameters::read [file join $cases model_hold_garbled.txt]
+} -returnCodes error -match glob -result {*line 4 hold1: 5e-9s is not a number}
+
+test read-repeated-hold {a repeated hold fails on its line} -body {
+    parameters::read [file join $cases model_hold_repeated.txt]
+} -returnCodes error -match glob -result {*line 5 repeats hold1}
+
+# Replace one line of the plausible case
+proc replaced {name pattern line} {
+    set text [regsub -line "^$pattern .*\$" [read_text [file join $::cases model_plausible.txt]] $line]
+    write_scratch $name.txt $text
+}
+
+test read-long-hold {a hold longer than its window fails} -body {
+    parameters::read [replaced long_hold hold2 {hold2 12e-9}]
+} -returnCodes error -match glob -result {*hold2 12e-9 is not shorter than window2 11.5e-9}
+
+test read-whole-hold {a hold as long as its window fails} -body {
+    parameters::read [replaced whole_hold hold1 {hold1 11.5e-9}]
+} -returnCodes error -match glob -result {*hold1 11.5e-9 is not shorter than window1 11.5e-9}
+
+test read-zero-hold {a hold of zero fails on its line} -body {
+    parameters::read [replaced zero_hold hold1 {hold1 0}]
+} -returnCodes error -match glob -result {*line * hold1: 0 is not positive}
+
+test write-long-hold {writing a hold longer than its window fails} -body {
+    write_case long_hold_written [dict replace $plausible hold1 12e-9]
+} -returnCodes error -match glob -result {*hold1 12e-9 is not shorter than window1*}
+
 test read-no-switch {a file without one branch's switch resistance fails} -body {
     parameters::read [without no_switch {switch e23}]
 } -returnCodes error -match glob -result {*has no switch e23}
@@ -215,6 +249,10 @@ test read-bad-switch {a switch resistance of zero fails on its line} -body {
 test write-incomplete {writing a set without an entry fails} -body {
     write_case incomplete [dict remove $plausible skew]
 } -returnCodes error -match glob -result {*has no skew}
+
+test write-no-hold {writing a set without a hold fails} -body {
+    write_case no_hold_written [dict remove $plausible hold2]
+} -returnCodes error -match glob -result {*has no hold2}
 
 puts "model: ideal op-amps against the synthesis script's H(z)"
 test ideal-passband {within 0.01 dB of the quantised network from DC to 9 MHz} -body {
@@ -401,29 +439,68 @@ test image-skew-doubling {a skew of the phase-2 edge gives an image that doubles
     list [expr {$single > 1e-8}] [expr {abs($double / $single - 2.0) < 0.06}]
 } -result {1 1}
 
-puts "model: the input's arrival within the window"
-# With I1 alone slow, an input step that arrives m substeps before the window's end leaves
-# I1's summing node a residue of d exp(-k m h), so equal steps of m give equal decrements of
-# its logarithm. Counted from the window's start, or twice as long, they would not, nor would
-# a residue that does not fall as the arrival lengthens.
-test arrival-exponential {the summing node's residue falls by equal factors for equal steps of arrival} -body {
+puts "model: the input's arrival and the input twins' freeze"
+# With I1 alone slow, an input step that arrives m substeps before the input twins' freeze
+# leaves I1's summing node a residue of d exp(-k m h) at the freeze and d exp(-k m h - k' H)
+# at the window's end, H the hold, so equal steps of m give equal decrements of its
+# logarithm. Counted from the window's start, or twice as long, they would not, nor would a
+# residue that does not fall as the arrival lengthens.
+proc arrival_values {holds} {
+    global plausible
     set values [with_opamp [ideal $plausible] 1 ugf 2e8 pole2 1e13]
     dict set values nonlinear 1
     dict set values substeps 64
-    set path [write_case arrival $values]
+    set step [expr {[dict get $values window1] / 64.0}]
+    foreach key {hold1 hold2} {dict set values $key [expr {$holds * $step}]}
+    return $values
+}
+
+# Residue of I1's summing node at the end of the window where a step of 0.1 arrives
+proc step_residue {values tag arrival} {
+    global scratch
+    set path [write_case $tag $values]
+    set stimulus [list samples]
+    for {set n 0} {$n < 12} {incr n} {lappend stimulus [expr {$n >= 10 ? 0.1 : 0.0}]}
+    model::simulate $path $stimulus $scratch $tag 1 $arrival
+    lindex [model::read_trace $scratch $tag 12] 10 5
+}
+
+test arrival-exponential {the summing node's residue falls by equal factors for equal steps of arrival} -body {
+    set values [arrival_values 16]
     set step [expr {[dict get $values window1] / 64.0}]
     set residues {}
-    foreach m {16 32 48} {
-        set stimulus [list samples]
-        for {set n 0} {$n < 12} {incr n} {lappend stimulus [expr {$n >= 10 ? 0.1 : 0.0}]}
-        model::simulate $path $stimulus $scratch arrival_$m 1 [expr {$m * $step}]
-        lappend residues [lindex [model::read_trace $scratch arrival_$m 12] 10 5]
+    foreach m {12 24 36} {
+        lappend residues [step_residue $values arrival_$m [expr {$m * $step}]]
     }
     lassign $residues late middle early
     set first [expr {log($late / $middle)}]
     set second [expr {log($middle / $early)}]
     puts [format "model: residues %.4e %.4e %.4e, decrements %.4f %.4f" $late $middle $early $first $second]
     list [expr {$first > 0.1}] [expr {abs($second / $first - 1.0) < 0.01}]
+} -result {1 1}
+
+# The same step arriving 8 substeps before the freeze, with holds of 16 and 24 substeps,
+# leaves residues whose logarithms differ by k' 8 h. Over the hold the summing node has lost
+# the input twin, so k' / k = total / (total - C in.a) on I1, about 1.05. Counted from the
+# window's end, the arrival would give k' - k, near zero.
+test arrival-freeze {the arrival counts back from the freeze, and the node settles faster without the twin} -body {
+    set step [expr {[dict get $plausible window1] / 64.0}]
+    set residues {}
+    foreach holds {8 16 24} {
+        lappend residues [step_residue [arrival_values $holds] freeze_$holds [expr {8 * $step}]]
+    }
+    lassign $residues short middle long
+    set per_hold [expr {log($middle / $long) / (8 * $step)}]
+    set per_hold_short [expr {log($short / $middle) / (8 * $step)}]
+    set early [step_residue [arrival_values 16] freeze_early [expr {16 * $step}]]
+    set per_arrival [expr {log($middle / $early) / (8 * $step)}]
+    set values [arrival_values 16]
+    set total [total $values 1 a]
+    set expected [expr {$total / ($total - [dict get $values cap in.a])}]
+    puts [format "model: k' / k %.5f, formula %.5f, k' over both steps %.4e %.4e" \
+        [expr {$per_hold / $per_arrival}] $expected $per_hold $per_hold_short]
+    list [expr {abs($per_hold / $per_arrival / $expected - 1.0) < 0.005}] \
+        [expr {abs($per_hold_short / $per_hold - 1.0) < 0.005}]
 } -result {1 1}
 
 test arrival-ideal {ideal op-amps give the same response whenever the input arrives} -body {
@@ -436,6 +513,29 @@ test arrival-ideal {ideal op-amps give the same response whenever the input arri
     foreach a $whole b $late {set worst [expr {max($worst, abs($a - $b))}]}
     expr {$worst < 1e-6 * $model::impulse_height}
 } -result 1
+
+# The plausible network settles well within the 6.5 ns before the freeze, so a held input's
+# charge is the same with a hold of one substep or of seven, and so is the DC gain.
+test hold-dc-gain {with a held input the hold moves the impulse's DC gain by under 1e-5} -body {
+    set step [expr {[dict get $plausible window1] / [dict get $plausible substeps]}]
+    set gains {}
+    foreach holds {1 7} {
+        set hold [expr {$holds * $step}]
+        set path [write_case hold_$holds [dict replace $plausible hold1 $hold hold2 $hold]]
+        lappend gains [dict get [model::impulse $path $scratch] figures dc_gain]
+    }
+    lassign $gains short long
+    puts [format "model: DC gain %.7f with one substep of hold, %.7f with seven" $short $long]
+    list [expr {abs($short / $model::impulse_height - 1.0) < 0.01}] [expr {abs($long / $short - 1.0) < 1e-5}]
+} -result {1 1}
+
+test arrival-after-freeze {an arrival after the input twins' freeze is refused} -body {
+    model::impulse [file join $cases model_plausible.txt] $scratch -1e-9
+} -returnCodes error -match glob -result {*arrival of -1e-09 s, after the input twins' freeze*}
+
+test arrival-at-freeze {an arrival under half a substep before the freeze is refused} -body {
+    model::impulse [file join $cases model_plausible.txt] $scratch 0.2e-9
+} -returnCodes error -match glob -result {*under half a substep before the input twins' freeze*}
 
 puts "model: failed inputs"
 test stimulus-no-arrival {the model refuses samples without their arrival} -body {
@@ -451,10 +551,10 @@ test stimulus-negative-arrival {the model refuses a negative arrival} -body {
     set stimulus [write_scratch negative.stimulus "samples 1 -1e-9\n0.0\n"]
     set code [catch {exec vvp -n $binary +parameters=[file join $cases model_plausible.txt] \
         +stimulus=$stimulus +output=[file join $scratch negative.samples] 2>@1} message]
-    list $code [string match "*no sample count and arrival*" $message]
+    list $code [string match "*after the input twins' freeze*" $message]
 } -result {1 1}
 
-test arrival-linear {the linear model refuses an arrival inside the window} -body {
+test arrival-linear {the linear model refuses an arrival before the freeze} -body {
     set values [ideal $plausible]
     model::impulse [write_case arrival_linear $values] $scratch 3e-9
 } -returnCodes error -match glob -result {*needs the nonlinear model's substeps*}
@@ -470,6 +570,31 @@ test model-short {the model itself refuses a file that lacks an entry} -body {
         +stimulus=$stimulus +output=[file join $scratch short.samples] 2>@1} message]
     list $code [string match "*once each*" $message] [file exists [file join $scratch short.samples]]
 } -result {1 1 0}
+
+# Run the model itself on a parameter file
+proc run_model {name parameters} {
+    global scratch
+    set binary [model::compile $scratch]
+    set stimulus [write_scratch $name.stimulus "samples 1 1e-9\n0.0\n"]
+    set code [catch {exec vvp -n $binary +parameters=$parameters \
+        +stimulus=$stimulus +output=[file join $scratch $name.samples] 2>@1} message]
+    list $code $message
+}
+
+test model-no-hold {the model itself refuses a file without a hold} -body {
+    lassign [run_model no_hold [without model_no_hold hold2]] code message
+    list $code [string match "*hold2*once each*" $message]
+} -result {1 1}
+
+test model-long-hold {the model itself refuses a hold longer than its window} -body {
+    lassign [run_model long_hold [replaced model_long_hold hold2 {hold2 12e-9}]] code message
+    list $code [string match "*no hold inside the window on phase 2*" $message]
+} -result {1 1}
+
+test model-short-hold {the nonlinear model refuses a hold under half a substep} -body {
+    lassign [run_model short_hold [replaced model_short_hold hold1 {hold1 0.3e-9}]] code message
+    list $code [string match "*hold1 3e-10 is under half a substep*" $message]
+} -result {1 1}
 
 test model-unknown {the model itself refuses an unknown capacitor} -body {
     set binary [model::compile $scratch]

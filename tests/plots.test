@@ -16,8 +16,12 @@ set pi [expr {acos(-1.0)}]
 # Write a waveform
 # Put each sample at start + n x 12.5 ns, with a point between samples on the straight line,
 # so that the sampler must land on the sample times.
-proc write_wave {path start values} {
+proc write_wave {path start values {delay 0.0}} {
     file mkdir [file dirname $path]
+    set log [open "[file rootname $path].log" w]
+    puts $log "network_delay_ns = [expr {$delay * 1e9}]"
+    close $log
+    set start [expr {$start + $delay}]
     set channel [open $path w]
     set previous ""
     set n 0
@@ -37,7 +41,7 @@ proc write_wave {path start values} {
 # Impulse waveform of an FIR
 # Ten quiet samples before the impulse at 1000 ns, then the taps and zeros up to 200 samples,
 # all on an output offset that the baseline must take away.
-proc fir_wave {path taps {offset 0.02}} {
+proc fir_wave {path taps {offset 0.02} {delay 0.0}} {
     set values {}
     for {set n 0} {$n < 10} {incr n} {
         lappend values $offset
@@ -45,7 +49,7 @@ proc fir_wave {path taps {offset 0.02}} {
     for {set n 0} {$n < 200} {incr n} {
         lappend values [expr {($n < [llength $taps] ? [lindex $taps $n] : 0.0) + $offset}]
     }
-    write_wave $path [expr {1000e-9 - 10 * 12.5e-9}] $values
+    write_wave $path [expr {1000e-9 - 10 * 12.5e-9}] $values $delay
 }
 
 # Model samples of an FIR
@@ -134,6 +138,34 @@ test response-offset {the offset before the impulse is taken away} -body {
     set response [plots::impulse_response [fir_wave [file join $scratch fir_offset.txt] {0.5 0.5} 0.2]]
     list [llength $response] [format %.6f [lindex $response 0]] [format %.6f [lindex $response 5]]
 } -result {192 0.500000 0.000000}
+
+test response-delay {a record that its log puts 5 ns after the edge reads the same taps} -body {
+    set response [plots::impulse_response [fir_wave [file join $scratch fir_delay.txt] {0.25 0.5 0.25} 0.02 5e-9]]
+    lmap value [lrange $response 0 3] {format %.6f [expr {abs($value) < 5e-7 ? 0.0 : $value}]}
+} -result {0.250000 0.500000 0.250000 0.000000}
+
+test response-delay-ignored {the same record read at the edge gives other taps} -body {
+    set path [fir_wave [file join $scratch fir_delay_zero.txt] {0.25 0.5 0.25} 0.02 5e-9]
+    set log [open [file join $scratch fir_delay_zero.log] w]
+    puts $log "network_delay_ns = 0"
+    close $log
+    set response [plots::impulse_response $path]
+    expr {abs([lindex $response 1] - 0.5) > 0.01}
+} -result 1
+
+test response-no-log {a record without its deck's log fails} -body {
+    set path [fir_wave [file join $scratch fir_no_log.txt] {0.5 0.5}]
+    file delete [file join $scratch fir_no_log.log]
+    plots::impulse_response $path
+} -returnCodes error -match glob -result {*fir_no_log.log*is missing}
+
+test response-garbled-log {a log whose delay does not read as a number fails} -body {
+    set path [fir_wave [file join $scratch fir_garbled.txt] {0.5 0.5}]
+    set log [open [file join $scratch fir_garbled.log] w]
+    puts $log "network_delay_ns = late"
+    close $log
+    plots::impulse_response $path
+} -returnCodes error -match glob -result {*does not print network_delay_ns once as a number}
 
 test response-model {the model's samples of the same FIR give the same curve} -body {
     set pairs [plots::magnitude_db [plots::model_response [fir_model [file join $scratch model.txt] {0.25 0.5 0.25}]]]

@@ -7,13 +7,13 @@ sawladder is the receive-channel filter of an automotive wired-link transceiver.
  vinp --->| input pair --> I1 <==> I2 <==> I3 <==> I4 <==> I5 ---------------->|--> voutp
  vinn --->| (1+z^-1)        \______C13_____/ \______C35_____/                  |--> voutn
  vcm  --->| (0.30 V, decoupled)                                                |
- clk  --->| clkgen --> p1 p1d p2 p2d (every switch) --> s1 s2 (ADC sampling)   |--> s1, s2
+ clk  --->| clkgen --> p1in p2in (input twins), p1 p1d p2 p2d --> s1 s2 (ADC) |--> s1, s2
  en   --->| ctrl (kit cells) --> bias_en, rst                bias --> ib1..ib5 |--> ready
  rst_n -->|                                                                    |
           +--------------------------------------------------------------------+
 ```
 
-The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. The synthesis script writes every capacitor, and the passive input branch of twin capacitors makes the 1+z^-1 term without a sixth op-amp. Each integrator is a two-stage op-amp with a double-sampled switched-capacitor common-mode feedback. Every switch is an NMOS with bottom-plate early-phase sampling.
+The ladder simulates a doubly terminated LC ladder by the exact bilinear rules. The synthesis script writes every capacitor, and the passive input branch of twin capacitors makes the 1+z^-1 term without a sixth op-amp. Each integrator is a two-stage op-amp with a double-sampled switched-capacitor common-mode feedback. Every switch is an NMOS with bottom-plate early-phase sampling. The input twins' top plates switch on their own input phases, p1in and p2in, which fall at clk's edges, while clkgen passes clk through a delay line to every other phase. The input is therefore sampled at the clock's edge, and the network settles on that still input for a hold of 4 to 6 ns before its early phase falls.
 
 The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and every row at every corner with the run that made it.
 
@@ -33,43 +33,48 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 3ec10fc on 2026-12-25, which ran the unit tests beside `signoff run` on both configurations. sawladder ended in SIGNOFF OPEN, with 53 of its 59 rows met, the six that failed all on `signoff/pending`, and all three planted faults caught. intcore ended in SIGNOFF PASS. Every whole-filter bench (filter_impulse, filter_thd) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. Both whole-filter benches run the sequencer's synthesised gates in Icarus through ngspice's d_cosim, from reset to ready in every record, in place of its 448 kit-cell transistors, and filter_thd adds the kit cells' own power after ready, from a run of ctrl alone at tt, to its power row. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
+The sawladder figures below come from `signoff run signoff/sawladder.toml` on 2026-12-25 of the tree that the commit adding clkgen's input phases holds, with the co-simulated sequencer's output delay still at 1 ps. That run stopped filter_impulse at ss_hot and filter_thd at ss_hot and ss_cold on a time reversal that ngspice's Icarus shim printed, so those three come from `signoff sim` of each bench at its corner after the delay went to 100 ps, on the same day, as does filter_impulse at ff_cold. The drawn core's figures come from `.ci/run` of 3ec10fc on 2026-12-25, since nothing in it changed. Every whole-filter bench (filter_impulse, filter_thd, filter_multitone) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. The whole-filter benches run the sequencer's synthesised gates in Icarus through ngspice's d_cosim, from reset to ready in every record, in place of its 448 kit-cell transistors, and filter_thd adds the kit cells' own power after ready, from a run of ctrl alone at tt, to its power row. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
 The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
-| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.61 | 35.05 | 35.09 | 51.48 | met |
-| ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.97 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -85.89 |  |  |  | met |
-| power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
+| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 |  |  |  | met |
+| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 | 9.930 | 9.890 | 9.958 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.80 | 40.87 | 44.10 | 47.02 | met |
+| ripple | 0.5 dB or less | filter, I3 extracted | 0.243 | 0.279 | 0.437 | 0.234 | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.12 | 45.67 | met, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -87.82 |  |  |  | met |
+| power | 30 mW or less | filter, I3 extracted | 18.46 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.310 | -0.225 | 0.466 | 0.362 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
 
 The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0001 | -0.0007 | -0.0035 | 0.0001 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -85.89 | -74.85 | -76.91 | -85.88 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.76 | 64.75 | 53.17 | 38.50 | missed |
-| stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.05 | -79.67 | -87.94 | -102.0 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.242 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.555 | 7.916 | 7.291 | 9.948 | met |
-| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
+| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0009 | -0.0032 | -0.0055 | -0.0004 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -87.82 | -72.87 | -75.94 | -89.51 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.80 | 64.73 | 53.09 | 38.56 | missed |
+| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.276 | 0.405 | 0.203 | met |
+| f3db_continuous | 9.8 to 10.2 MHz (stretch) | filter, I3 extracted, ADC's samplers | 9.917 | 9.894 | 9.839 | 9.930 | met, gates nothing |
+| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.61 | 43.77 | 47.55 | met, gates nothing |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.79 | 39.96 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -86.85 | -63.56 | -92.21 | -101.9 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.407 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.542 | 7.910 | 7.245 | 9.992 | met |
+| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 4.184 |  |  | missed |
+| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.51 | met |
+| clock_hold | 4 ns or more | schematic | 4.940 | 5.836 | 6.097 | 4.247 | met |
+| clock_transfer | 4.5 ns or more | schematic | 6.313 | 5.132 | 4.884 | 7.163 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.386 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -3.444 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -88,11 +93,11 @@ Each mismatch row runs 30 samples at tt with fixed seeds and the kit's mismatch 
 | loop_dm_mismatch | 60 deg or more | 65.91 (sample 14) | met |
 | loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
 | output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
-| clock_skew, sigma | 10 ps or less | 5.773 ps | met |
-| clock_skew_mean | within 10 ps | -2.585 ps | met |
+| clock_skew, sigma, between p1in's and p2in's falls | 10 ps or less | 4.143 ps | met |
+| clock_skew_mean | within 10 ps | -0.214 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
 | image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc) | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19) | met, gates nothing |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001640 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### The drawn core alone
 
@@ -115,13 +120,15 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## The model
 
-`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. In the impulse, each input sample reaches the delay-free input branch as long before the window's end as filter_impulse's input edge comes before its sampling edge (6.15 ns), so the path through I1, I3 and I5 settles in that time, as on transistors. Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
+`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. The input branch's twins leave I1's summing node a hold before the window's end, at their input phase's fall, and the rest of the network settles on their frozen charge, as on transistors. In the impulse, each input sample reaches the input branch as long before that freeze as filter_impulse's input edge comes before its sampling edge (6.15 ns). Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows and holds from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's misses at ss_bcs and the duty crossings it was not run at. `make crossings` was not run again after the whole-filter benches took the co-simulated sequencer and filter_thd's one run of both tones, so these figures are from the benches before them.
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow beyond the four CI corners. These are ff transistors at 125 C and 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives, and the clock at 47 % and 53 % duty. It stays outside CI and writes `doc/crossings.md`, which gives each figure with the command that made it. On commit 8a4dd20, clkgen_edges with the filter's switch load holds its rows at all five crossings, and ladder_settling misses coupled_settling at all three corner crossings. filter_impulse meets its response rows at ff_hot_low, ff_wcs and both duty crossings, and misses f3db, atten_1p25fc, ripple, stopband_floor, model_f3db and vcm_ripple at ss_bcs, where the network's common mode rings through vcm. The misses stand in `signoff/pending` under crossings_filter and crossings_ladder, with filter_thd's misses at ss_bcs and the duty crossings it was not run at. `make crossings` was not run again after the whole-filter benches took the co-simulated sequencer and filter_thd's one run of both tones, nor after clkgen took its input phases and delay line, so these figures are from the benches before them. clkgen_edges alone was run at the five crossings on the new clkgen with `signoff sim` on scratch corner files, and it holds clock_window, clock_clear_gap, clock_hold and clock_transfer at each of them (the note on the continuous-time ripple gives the figures).
 
 ## Run time
+
+The figures in this section come from before clkgen's input phases and before filter_multitone. The input phases switch the input twins at the clock's edge and the network a hold later, so the solver resolves two switching instants a half period where it had one. filter_impulse's deck at tt, stopped at 1.2 us and run with `rusage all` beside other simulations, took 356 CPU s, 111423 Newton iterations and 22411 accepted time points with them against 253 CPU s, 80016 and 18082 without, about 40 % more. filter_multitone adds four whole-filter runs of 4.0 us. The `.ci/run` that follows those changes gives their CPU minutes, and run_time stays on `signoff/pending` until then.
 
 The table gives each bench's CPU minutes at each corner in the `.ci/run` of 3ec10fc on 2026-12-25. `make test` reads every sign-off process's CPU time from /proc while the runs go on (`scripts/cputime.tcl`) and prints the table at its end with `tclsh scripts/runtimes.tcl --cpu build/cputime.txt build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. A process that ends between two polls, half a second apart, is not seen, so ctrl_bench's short Icarus runs have no figure. clock_skew, twin_ratio, image and opamp_loop at tt add up their 30 samples. filter_impulse and filter_thd include the model's characterisation and run beside the transistor run, and filter_thd at tt the kit cells' power deck too.
 

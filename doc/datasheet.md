@@ -2,6 +2,8 @@
 
 sawladder is the receive-channel filter of an automotive wired-link transceiver. It sits between the VGA and the ADC and takes away everything above the 10 MHz channel before the ADC samples it. It is a fully differential, fifth-order elliptic switched-capacitor lowpass in IHP SG13G2, built from sg13_lv devices and cap_cmim capacitors and run from 1.2 V. The ladder simulates a doubly terminated LC ladder by the exact bilinear rules with five integrators, each a two-stage op-amp with its own switched-capacitor common-mode feedback. Every switch is an NMOS with bottom-plate early-phase sampling.
 
+The filter samples its input at the edges of clk. The input twins' top plates switch on their own input phases, which fall at clk's edges, and every other phase comes from clk through a delay line, so the network settles on a still input for a hold of 4 to 6 ns before its early phase falls. A continuous-time input then sees the passband that a held one sees.
+
 The filter is double-sampled. Each integrator has two sets of capacitors that take turns, so both phases of the 40 MHz clock transfer charge and the filter runs at 80 MS/s. Each op-amp has a whole 12.5 ns phase to settle, where a single-sampled filter at the same rate would give it half that. The cost is an image. When the two capacitors of a twin pair differ, or the two phases sample at unequal spacing, the gain alternates from one half period to the next. That modulates the signal by half the output rate, and a tone at fin leaves a small copy at 40 MHz minus fin (36.67 MHz for a 3.333 MHz tone). The specification holds this image to -50 dBc at 3 sigma, untrimmed, and the real-number model predicts it from the twin ratios and clock skew that short transistor benches measure.
 
 ## Ports
@@ -82,7 +84,7 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each figure comes from `.ci/run` on a clean clone of commit 3ec10fc on 2026-12-25, which ran `signoff run` on both configurations (the run named CI below). The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
+Each filter figure comes from `signoff run signoff/sawladder.toml` on 2026-12-25 of the tree that the commit adding clkgen's input phases holds, with the co-simulated sequencer's output delay still at 1 ps. filter_impulse at ss_hot and ff_cold and filter_thd at ss_hot and ss_cold come from `signoff sim` of each bench after that delay went to 100 ps, since the run stopped three of them on a time reversal that ngspice's Icarus shim printed. The drawn core's rows come from `.ci/run` of 3ec10fc on 2026-12-25. The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
 The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -90,18 +92,18 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 |  |  |  | met |
-| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.945 | 9.971 | 9.913 | 9.957 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.61 | 35.05 | 35.09 | 51.48 | met |
-| ripple | 0.5 dB or less | filter, I3 extracted | 0.240 | 0.404 | 0.312 | 0.214 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 37.83 | 32.36 | 31.97 | 43.17 | missed at ss_hot and ss_cold, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -85.89 |  |  |  | met |
-| power | 30 mW or less | filter, I3 extracted | 18.28 |  |  |  | met |
+| function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 |  |  |  | met |
+| f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 | 9.930 | 9.890 | 9.958 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.80 | 40.87 | 44.10 | 47.02 | met |
+| ripple | 0.5 dB or less | filter, I3 extracted | 0.243 | 0.279 | 0.437 | 0.234 | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.12 | 45.67 | met, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -87.82 |  |  |  | met |
+| power | 30 mW or less | filter, I3 extracted | 18.46 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.310 | -0.225 | 0.466 | 0.362 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
 
 ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains. Each op-amp there takes ib from the filter's bias cell at the corner, so at ss_hot it runs at 22.9 uA.
 
@@ -109,20 +111,25 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0001 | -0.0007 | -0.0035 | 0.0001 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -85.89 | -74.85 | -76.91 | -85.88 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.76 | 64.75 | 53.17 | 38.50 | missed |
-| stopband_floor | 30 dB or more | filter, I3 extracted | 35.44 | 31.26 | 30.96 | 38.74 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -95.05 | -79.67 | -87.94 | -102.0 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.40 | 27.07 | 22.04 | 5.242 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.555 | 7.916 | 7.291 | 9.948 | met |
-| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 8.160 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.29 | 11.04 | 11.05 | 11.44 | met |
+| swing_gain | within 0.1 dB | filter, I3 extracted | -0.0009 | -0.0032 | -0.0055 | -0.0004 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -87.82 | -72.87 | -75.94 | -89.51 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.80 | 64.73 | 53.09 | 38.56 | missed |
+| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.276 | 0.405 | 0.203 | met |
+| f3db_continuous | 9.8 to 10.2 MHz (stretch) | filter, I3 extracted, ADC's samplers | 9.917 | 9.894 | 9.839 | 9.930 | met, gates nothing |
+| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.61 | 43.77 | 47.55 | met, gates nothing |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.79 | 39.96 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -86.85 | -63.56 | -92.21 | -101.9 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.407 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.542 | 7.910 | 7.245 | 9.992 | met |
+| coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 4.184 |  |  | missed |
+| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.51 | met |
+| clock_hold | 4 ns or more | schematic | 4.940 | 5.836 | 6.097 | 4.247 | met |
+| clock_transfer | 4.5 ns or more | schematic | 6.313 | 5.132 | 4.884 | 7.163 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -5.386 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -3.444 |  |  |  | missed |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -139,11 +146,11 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 | loop_dm_mismatch | 60 deg or more | 65.91 (sample 14) | met |
 | loop_cm_mismatch | 45 deg or more | 92.00 (sample 6) | met |
 | output_cm_mismatch | within 30 mV | 48.91 (sample 7) | missed |
-| clock_skew, sigma | 10 ps or less | 5.773 ps | met |
-| clock_skew_mean | within 10 ps | -2.585 ps | met |
+| clock_skew, sigma, between p1in's and p2in's falls | 10 ps or less | 4.143 ps | met |
+| clock_skew_mean | within 10 ps | -0.214 ps | met |
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
 | image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc) | met |
-| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001646 (-75.7 dBc, sample 19) | met, gates nothing |
+| image_worst, worst sample (stretch) | 0.003162 or less | 0.0001640 (-75.7 dBc, sample 19) | met, gates nothing |
 
 ### Drawn core
 
@@ -162,21 +169,20 @@ The pending list that CI prints keeps every binding row that misses, with its fi
 
 - swing_cm and vcm_shift miss at every corner. The op-amps hold their outputs about 25 to 30 mV above vcm, and the switched branches then carry charge into the reference, which lifts vcm by 4 to 27 mV. Both wait for the op-amp's output common mode to be brought to vcm.
 - output_cm_mismatch is 48.9 mV in its worst sample against 30 mV, for the same offset and because copies made with m share one mismatch draw.
-- coupled_settling misses at ss_hot. The loops cross near 68 MHz there, not at the 190 MHz that the settling budget needs.
+- coupled_settling misses at ss_hot, 4.18 % against 0.1 %. The loops cross near 68 MHz there, not at the 190 MHz that the settling budget needs.
 - snr misses at ss_hot, 49.98 dB against 50 dB, with the op-amps on 22.9 uA from the bias cell.
-- model_thd is 5.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -85 dBc, is not in the model.
-- atten_1p3fc, a stretch row, misses at ss_hot and ss_cold, where the op-amps move the stopband's notches.
+- model_thd is 3.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -88 dBc, is not in the model.
 
-vcm's ripple meets its 10 mV at every corner, with 0.05 mV to spare at ff_cold. Beyond the four corners, `make crossings` of 8a4dd20 found the whole filter's response rows missed at ss_bcs, where the network's common mode rings through vcm, and ladder_settling missing coupled_settling at every corner crossing. The README's Crossings section gives the runs.
+atten_1p3fc, the stretch row, meets 36 dB at every corner. vcm's ripple meets its 10 mV at every corner, with 0.008 mV to spare at ff_cold. Beyond the four corners, `make crossings` of 8a4dd20 found the whole filter's response rows missed at ss_bcs, where the network's common mode rings through vcm, and ladder_settling missing coupled_settling at every corner crossing. The README's Crossings section gives the runs.
 
 ## Plots
 
-`tclsh doc/plots.tcl` drew both plots from the CI run's build/signoff/sawladder/spec, as `make plots` does. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
+`tclsh doc/plots.tcl` drew both plots from the runs named under Results, as `make plots` does from a run's build/signoff/sawladder/spec. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
 
 The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain. The transistors' stopband notches lie below the model's and fill in at the slow corners, where the op-amps are slowest. The note on the ADC's load gives their frequencies.
 
 ![Magnitude response against DC](response.png)
 
-The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The THD is -85.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -95.1 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
+The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The THD is -87.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -86.8 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
 
 ![Output spectrum of the full-scale tone at tt](spectrum.png)
