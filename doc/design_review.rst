@@ -200,5 +200,11 @@ The plan was reviewed before design work started. Each finding below has a faili
      - Input phases at clk's edges, the network's phases a hold later.
      - filter_multitone (ripple_continuous), clkgen_edges (clock_hold)
      - closed: 0.405 dB at worst, ss_cold (``signoff run``, 2026-12-25)
+   * - C2
+     - The datasheet said the ADC's sampler opens after the output is frozen, and never said where the distortion rows are read.
+     - minor
+     - Each row's reading instant stated.
+     - the datasheet's ADC timing and results
+     - closed
 
 Findings S1 to S3 come from a second reading of the plan, D1 to D6 from its review of the drawn core, the model and the logic, and L1 to L7 from a review of the landed filter against an ideal bilinear elliptic.

@@ -52,7 +52,7 @@ The Source column says what the bench simulates. "filter, I3 extracted" is the w
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
 | model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
 
-The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
+function_tt, f3db, atten_1p25fc, ripple and atten_1p3fc come from an impulse whose input is held from 6.15 ns before its sampling edge, and filter_multitone's continuous-time multisine, read from the ADC's samplers, meets 0.5 dB of ripple at every corner too (ripple_continuous). thd, swing_thd and image_no_mismatch are read from the filter's output 0.1 ns before each early phase falls, and not from the ADC's samplers, whose samples hold more distortion and a larger image. The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## The model
 
-`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. The input branch's twins leave I1's summing node a hold before the window's end, at their input phase's fall, and the rest of the network settles on their frozen charge, as on transistors. In the impulse, each input sample reaches the input branch as long before that freeze as filter_impulse's input edge comes before its sampling edge (6.15 ns). Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows and holds from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
+`model/sawladder.sv` is the filter in real numbers, run by Icarus. Each half period every integrator solves its charge equation with the twins of that phase, each twin reaching its summing node through its branch's switch resistance, and the five op-amps settle together through the bridging capacitors within that phase's own window. At the start of each window a cleared ADC sampler shares its charge with the output. The input branch's twins leave I1's summing node a hold before the window's end, at their input phase's fall, and the rest of the network settles on their frozen charge, as on transistors. In the impulse, each input sample reaches the input branch as long before that freeze as filter_impulse's input edge comes before its sampling edge (6.15 ns). Each op-amp has its gain, two poles, slew rate and static transfer. Its parameters come from a file that the bench writes in the same command, from the op-amps characterised in their networks at the bench's corner (`measure/network.tcl`), both phases' windows and holds from clkgen, one switch's resistance and the fixture's sampler, and, for the image, from every twin pair, the sampling-edge skew and the windows with the sample's mismatch. filter_impulse runs the model's impulse beside the transistors' at every corner, and filter_thd runs its full-scale tone at tt. The model reads the output at the end of each window and leaves out its movement as the delayed phase opens, so its image is not the one that the ADC's samples carry. `make sweep` runs the model at every corner with a 6144-sample tone and writes `doc/sweep.md`. The note on the model's distortion says where it and the transistors still part.
 
 ## Crossings
 

@@ -22,7 +22,7 @@ The filter is double-sampled. Each integrator has two sets of capacitors that ta
 
 The benches drive the inputs through 200 ohm per side, the clock with 0.2 ns edges and vcm through 1 kohm, so you should expect the figures below from a source of that kind.
 
-The filter's output is valid on both phases, so the ADC must sample it on both, with one sampler per side for each phase. Connect each phase's sampler to the output while its s is high and clear it while the other phase's s is high. It then connects at the start of a transfer, when the filter's delayed phase rises, and opens after the filter's early phase has frozen the output. A sampler gated by clk itself connects about 0.3 ns before the filter's phase ends and kicks the output that the other phase's branches are sampling, which raises the DC gain by 5 %, lowers the corner by 2 % and puts a -53 dBc image on the output.
+The filter's output is valid on both phases, so the ADC must sample it on both, with one sampler per side for each phase. Connect each phase's sampler to the output while its s is high and clear it while the other phase's s is high. It then connects at the start of a transfer, when the filter's delayed phase rises, and opens as s falls, just after the delayed phase's switches have opened. The output moves as those switches open, so the sampler holds a value a few percent away from the one at the end of the early phase, with more distortion than the output showed there. A sampler gated by clk itself connects about 0.3 ns before the filter's phase ends and kicks the output that the other phase's branches are sampling, which raises the DC gain by 5 %, lowers the corner by 2 % and puts a -53 dBc image on the output.
 
 | ADC timing | Value at tt |
 |---|---|
@@ -105,6 +105,8 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
 | model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
 
+function_tt, f3db, atten_1p25fc, ripple and atten_1p3fc come from an impulse whose input is held from 6.15 ns before its sampling edge. filter_multitone's continuous-time multisine, read from the ADC's samplers, meets 0.5 dB of ripple at every corner too (ripple_continuous below). thd is read from the filter's output 0.1 ns before each early phase falls, and not from the ADC's samplers, whose samples hold more distortion and a larger image.
+
 ngspice has no periodic noise analysis, so snr is an estimate. It adds the .noise of each op-amp in its transfer-phase network to the kT/C noise of every switched capacitor, through the synthesis script's noise gains. Each op-amp there takes ib from the filter's bias cell at the corner, so at ss_hot it runs at 22.9 uA.
 
 ### The project's rows
@@ -137,6 +139,8 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 | ctrl_hold | 0 ns or more | routed kit cells | 0.122 |  |  |  | met |
 | ctrl_route | 0 | routed kit cells | 0 |  |  |  | met |
 
+swing_thd and image_no_mismatch are read from the filter's output 0.1 ns before each early phase falls, as thd is, and not from the ADC's samplers, whose samples hold more distortion and a larger image.
+
 ### Mismatch
 
 These rows run 30 samples at tt with fixed seeds and the kit's mismatch models on every transistor and capacitor of the bench.
@@ -151,6 +155,8 @@ These rows run 30 samples at tt with fixed seeds and the kit's mismatch models o
 | twin_*, 22 twin pairs of the input branch and I1 to I5, sigma | 0.11 % or less each | 0.097 % at worst (twin_in_n) | met |
 | image, at 40 MHz less fin, 3 sigma, model | 0.003162 or less (-50 dBc) | 0.0001954 (-74.2 dBc) | met |
 | image_worst, worst sample (stretch) | 0.003162 or less | 0.0001640 (-75.7 dBc, sample 19) | met, gates nothing |
+
+The model reads the output at the end of each window and leaves out its movement as the delayed phase opens, so its image is not the one that the ADC's samples carry.
 
 ### Drawn core
 
@@ -183,6 +189,6 @@ The magnitude response is on the left at passband scale and on the right over th
 
 ![Magnitude response against DC](response.png)
 
-The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The THD is -87.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -86.8 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
+The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The samples are the filter's output 0.1 ns before each early phase falls, not the ADC's samplers, whose samples hold more distortion and a larger image. The THD is -87.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -86.8 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
 
 ![Output spectrum of the full-scale tone at tt](spectrum.png)
