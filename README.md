@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.md`, gives the IP's ports, operating range and eve
 
 ## Results
 
-The sawladder figures below come from `signoff run signoff/sawladder.toml` on 2026-12-25 of the tree that the commit adding clkgen's input phases holds, with the co-simulated sequencer's output delay still at 1 ps. That run stopped filter_impulse at ss_hot and filter_thd at ss_hot and ss_cold on a time reversal that ngspice's Icarus shim printed, so those three come from `signoff sim` of each bench at its corner after the delay went to 100 ps, on the same day, as does filter_impulse at ff_cold. The drawn core's figures come from `.ci/run` of 3ec10fc on 2026-12-25, since nothing in it changed. Every whole-filter bench (filter_impulse, filter_thd, filter_multitone) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. The whole-filter benches run the sequencer's synthesised gates in Icarus through ngspice's d_cosim, from reset to ready in every record, in place of its 448 kit-cell transistors, and filter_thd adds the kit cells' own power after ready, from a run of ctrl alone at tt, to its power row. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
+The sawladder figures below come from `.ci/run` on a clean clone of commit 65107b5 on 2026-12-25, which ran `signoff run signoff/sawladder.toml` on the filter with clkgen's input phases. The drawn core's figures come from `.ci/run` of 3ec10fc on 2026-12-25, since nothing in it changed. Every whole-filter bench (filter_impulse, filter_thd, filter_multitone) simulates the drawn core of I3 as Magic extracted it, with its parallel fingers merged, and the other four integrators and every other cell from their schematics with estimated wire loads and plate parasitics. Its output drives the ADC's samplers on both phases, one 1 pF per side for each phase, gated by s1 and s2. The whole-filter benches run the sequencer's synthesised gates in Icarus through ngspice's d_cosim, from reset to ready in every record, in place of its 448 kit-cell transistors, and filter_thd adds the kit cells' own power after ready, from a run of ctrl alone at tt, to its power row. ladder_settling simulates the ladder with the same drawn core, and the block benches simulate schematics only. A row that misses its limit stays in `signoff/pending` with its figure.
 
 The Source column says what the bench simulates. "filter, I3 extracted" is the whole filter with the drawn core, "schematic" a block bench, "model" the real-number model with its parameters from block benches run at the same corner in the same command, and "extracted" the core alone.
 
@@ -41,40 +41,40 @@ The Source column says what the bench simulates. "filter, I3 extracted" is the w
 |---|---|---|---|---|---|---|---|
 | function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 |  |  |  | met |
 | f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 | 9.930 | 9.890 | 9.958 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.80 | 40.87 | 44.10 | 47.02 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.81 | 40.87 | 44.12 | 47.02 | met |
 | ripple | 0.5 dB or less | filter, I3 extracted | 0.243 | 0.279 | 0.437 | 0.234 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.12 | 45.67 | met, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -87.82 |  |  |  | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.11 | 45.67 | met, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -90.14 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.46 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.778 | 0.314 | met |
 
 function_tt, f3db, atten_1p25fc, ripple and atten_1p3fc come from an impulse whose input is held from 6.15 ns before its sampling edge, and filter_multitone's continuous-time multisine, read from the ADC's samplers, meets 0.5 dB of ripple at every corner too (ripple_continuous). thd, swing_thd and image_no_mismatch are read from the filter's output 0.1 ns before each early phase falls, and not from the ADC's samplers, whose samples hold more distortion and a larger image. The model's -3 dB frequency (model_f3db) comes from filter_impulse, which runs the model's impulse beside the transistors' at each corner. The project adds its own rows beside the specification's.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
 | swing_gain | within 0.1 dB | filter, I3 extracted | -0.0009 | -0.0032 | -0.0055 | -0.0004 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -87.82 | -72.87 | -75.94 | -89.51 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.80 | 64.73 | 53.09 | 38.56 | missed |
-| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.276 | 0.405 | 0.203 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -90.14 | -72.87 | -75.94 | -89.48 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.79 | 64.73 | 53.09 | 38.56 | missed |
+| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.275 | 0.406 | 0.203 | met |
 | f3db_continuous | 9.8 to 10.2 MHz (stretch) | filter, I3 extracted, ADC's samplers | 9.917 | 9.894 | 9.839 | 9.930 | met, gates nothing |
-| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.61 | 43.77 | 47.55 | met, gates nothing |
-| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.79 | 39.96 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -86.85 | -63.56 | -92.21 | -101.9 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.407 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.542 | 7.910 | 7.245 | 9.992 | met |
+| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.58 | 43.79 | 47.66 | met, gates nothing |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.77 | 39.96 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -94.05 | -63.56 | -92.21 | -102.16 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.41 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.544 | 7.910 | 7.255 | 9.992 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 4.184 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.51 | met |
+| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.50 | met |
 | clock_hold | 4 ns or more | schematic | 4.940 | 5.836 | 6.097 | 4.247 | met |
 | clock_transfer | 4.5 ns or more | schematic | 6.313 | 5.132 | 4.884 | 7.163 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -3.444 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -1.121 |  |  |  | met |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |

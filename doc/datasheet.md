@@ -84,7 +84,7 @@ The bias settles within 1 % in 0.028 to 0.064 us of en over the four corners, we
 
 ## Results
 
-Each filter figure comes from `signoff run signoff/sawladder.toml` on 2026-12-25 of the tree that the commit adding clkgen's input phases holds, with the co-simulated sequencer's output delay still at 1 ps. filter_impulse at ss_hot and ff_cold and filter_thd at ss_hot and ss_cold come from `signoff sim` of each bench after that delay went to 100 ps, since the run stopped three of them on a time reversal that ngspice's Icarus shim printed. The drawn core's rows come from `.ci/run` of 3ec10fc on 2026-12-25. The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
+Each filter figure comes from `.ci/run` on a clean clone of commit 65107b5 on 2026-12-25, which ran `signoff run signoff/sawladder.toml` on the filter with clkgen's input phases (the run named CI below). The drawn core's rows come from `.ci/run` of 3ec10fc on 2026-12-25. The whole-filter benches load the output with the ADC's samplers on both phases, as the ADC timing above describes.
 
 The Source column says what was simulated. "filter, I3 extracted" is the whole filter with the drawn core of I3 as Magic extracted it, and every other cell as its schematic with estimated wire loads and plate parasitics. "schematic" is a block bench on schematics alone, "extracted" is the drawn core alone, and "model" is the real-number SystemVerilog model with parameters from block benches at the same corner. A blank figure is a corner the row does not run at.
 
@@ -94,16 +94,16 @@ The Source column says what was simulated. "filter, I3 extracted" is the whole f
 |---|---|---|---|---|---|---|---|
 | function_tt | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 |  |  |  | met |
 | f3db | 9.8 to 10.2 MHz | filter, I3 extracted | 9.948 | 9.930 | 9.890 | 9.958 | met |
-| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.80 | 40.87 | 44.10 | 47.02 | met |
+| atten_1p25fc | 30 dB or more | filter, I3 extracted | 48.81 | 40.87 | 44.12 | 47.02 | met |
 | ripple | 0.5 dB or less | filter, I3 extracted | 0.243 | 0.279 | 0.437 | 0.234 | met |
-| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.12 | 45.67 | met, gates nothing |
-| thd | -55 dBc or better | filter, I3 extracted | -87.82 |  |  |  | met |
+| atten_1p3fc | 36 dB or more | filter, I3 extracted | 44.56 | 38.04 | 39.11 | 45.67 | met, gates nothing |
+| thd | -55 dBc or better | filter, I3 extracted | -90.14 |  |  |  | met |
 | power | 30 mW or less | filter, I3 extracted | 18.46 |  |  |  | met |
 | snr | 50 dB or more | schematic | 50.65 | 49.98 | 52.40 | 51.06 | missed at ss_hot |
 | loop_dm | 60 deg or more | schematic | 67.13 | 67.93 | 66.57 | 65.86 | met |
 | loop_cm | 45 deg or more | schematic | 93.43 | 76.00 | 90.64 | 94.25 | met |
 | startup | 5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.777 | 0.314 | met |
+| model_f3db | within 1 % | model and filter, I3 extracted | 0.389 | 0.185 | 0.778 | 0.314 | met |
 
 function_tt, f3db, atten_1p25fc, ripple and atten_1p3fc come from an impulse whose input is held from 6.15 ns before its sampling edge. filter_multitone's continuous-time multisine, read from the ADC's samplers, meets 0.5 dB of ripple at every corner too (ripple_continuous below). thd is read from the filter's output 0.1 ns before each early phase falls, and not from the ADC's samplers, whose samples hold more distortion and a larger image.
 
@@ -114,24 +114,24 @@ ngspice has no periodic noise analysis, so snr is an estimate. It adds the .nois
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|---|
 | swing_gain | within 0.1 dB | filter, I3 extracted | -0.0009 | -0.0032 | -0.0055 | -0.0004 | met |
-| swing_thd | -50 dBc or better | filter, I3 extracted | -87.82 | -72.87 | -75.94 | -89.51 | met |
-| swing_cm | within 30 mV | filter, I3 extracted | 42.80 | 64.73 | 53.09 | 38.56 | missed |
-| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.276 | 0.405 | 0.203 | met |
+| swing_thd | -50 dBc or better | filter, I3 extracted | -90.14 | -72.87 | -75.94 | -89.48 | met |
+| swing_cm | within 30 mV | filter, I3 extracted | 42.79 | 64.73 | 53.09 | 38.56 | missed |
+| ripple_continuous | 0.5 dB or less | filter, I3 extracted, ADC's samplers | 0.215 | 0.275 | 0.406 | 0.203 | met |
 | f3db_continuous | 9.8 to 10.2 MHz (stretch) | filter, I3 extracted, ADC's samplers | 9.917 | 9.894 | 9.839 | 9.930 | met, gates nothing |
-| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.61 | 43.77 | 47.55 | met, gates nothing |
-| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.79 | 39.96 | met |
-| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -86.85 | -63.56 | -92.21 | -101.9 | met |
-| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.407 | missed |
-| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.542 | 7.910 | 7.245 | 9.992 | met |
+| atten_1p25fc_continuous | 30 dB or more (stretch) | filter, I3 extracted, ADC's samplers | 52.99 | 40.58 | 43.79 | 47.66 | met, gates nothing |
+| stopband_floor | 30 dB or more | filter, I3 extracted | 39.48 | 36.10 | 36.77 | 39.96 | met |
+| image_no_mismatch | -60 dBc or better | filter, I3 extracted | -94.05 | -63.56 | -92.21 | -102.16 | met |
+| vcm_shift | within 3 mV | filter, I3 extracted | 12.43 | 27.09 | 22.00 | 5.41 | missed |
+| vcm_ripple | 10 mV or less | filter, I3 extracted | 8.544 | 7.910 | 7.255 | 9.992 | met |
 | coupled_settling | 0.1 % or less | ladder, I3 extracted |  | 4.184 |  |  | missed |
-| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.51 | met |
+| clock_window | 11 ns or more | schematic | 11.34 | 11.06 | 11.06 | 11.50 | met |
 | clock_hold | 4 ns or more | schematic | 4.940 | 5.836 | 6.097 | 4.247 | met |
 | clock_transfer | 4.5 ns or more | schematic | 6.313 | 5.132 | 4.884 | 7.163 | met |
 | clock_clear_gap | 0 ns or more | schematic | 0.044 | 0.072 | 0.094 | 0.022 | met |
 | rails_start | 50 mV or less | schematic | 28.78 | 39.16 | 34.76 | 24.64 | met |
 | switch_time_constant | 0.6 ns or less | schematic |  | 0.543 | 0.528 |  | met |
 | bias_settle | 0.5 us or less | schematic | 0.047 | 0.028 | 0.064 | 0.047 | met |
-| model_thd | within 3 dB | model and filter, I3 extracted | -3.444 |  |  |  | missed |
+| model_thd | within 3 dB | model and filter, I3 extracted | -1.121 |  |  |  | met |
 | image_agreement | within 3 dB | model and filter, I3 extracted | 0 |  |  |  | met |
 | ctrl_failures | 0 | RTL | 0 |  |  |  | met |
 | ctrl_reset | 0 | RTL | 0 |  |  |  | met |
@@ -177,18 +177,17 @@ The pending list that CI prints keeps every binding row that misses, with its fi
 - output_cm_mismatch is 48.9 mV in its worst sample against 30 mV, for the same offset and because copies made with m share one mismatch draw.
 - coupled_settling misses at ss_hot, 4.18 % against 0.1 %. The loops cross near 68 MHz there, not at the 190 MHz that the settling budget needs.
 - snr misses at ss_hot, 49.98 dB against 50 dB, with the op-amps on 22.9 uA from the bias cell.
-- model_thd is 3.4 dB apart at tt against 3 dB after three recorded attempts. The transistors' remaining distortion, near -88 dBc, is not in the model.
 
 atten_1p3fc, the stretch row, meets 36 dB at every corner. vcm's ripple meets its 10 mV at every corner, with 0.008 mV to spare at ff_cold. Beyond the four corners, `make crossings` of 8a4dd20 found the whole filter's response rows missed at ss_bcs, where the network's common mode rings through vcm, and ladder_settling missing coupled_settling at every corner crossing. The README's Crossings section gives the runs.
 
 ## Plots
 
-`tclsh doc/plots.tcl` drew both plots from the runs named under Results, as `make plots` does from a run's build/signoff/sawladder/spec. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
+`tclsh doc/plots.tcl` drew both plots from the CI run's build/signoff/sawladder/spec, as `make plots` does. The response at each corner comes from filter_impulse on transistors (filter, I3 extracted), and the model's beside it from the model's impulse that filter_impulse ran at the same corner.
 
 The magnitude response is on the left at passband scale and on the right over the whole band to 40 MHz. The dashed line is the model's response at the same corner. Both come from 192 samples of the impulse response, cut as for the f3db row, by DFT against the DC gain. The transistors' stopband notches lie below the model's and fill in at the slow corners, where the op-amps are slowest. The note on the ADC's load gives their frequencies.
 
 ![Magnitude response against DC](response.png)
 
-The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The samples are the filter's output 0.1 ns before each early phase falls, not the ADC's samplers, whose samples hold more distortion and a larger image. The THD is -87.8 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -86.8 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
+The spectrum is that of the 0.6 Vpp differential tone at fc/3 (3.333 MHz) at tt, 96 coherent samples, in dBc against the tone. The samples are the filter's output 0.1 ns before each early phase falls, not the ADC's samplers, whose samples hold more distortion and a larger image. The THD is -90.1 dBc. The line at 36.67 MHz, 40 MHz less the tone, reads -94.0 dBc with no mismatch. The ADC's sampler on one phase had put -53 dBc there before it was moved to both phases.
 
 ![Output spectrum of the full-scale tone at tt](spectrum.png)

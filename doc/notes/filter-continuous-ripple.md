@@ -41,7 +41,7 @@ Two-tone gains read 5 ns before the early phase falls are not the sign-off figur
 
 ## Clock figures
 
-clkgen_edges at 47 % duty gives these figures. The four corners come from the `signoff run` named in the datasheet, and the crossings from `signoff sim` of clkgen_edges on 2026-12-25 with scratch corner files that hold crossings.tcl's settings. The hold and the transfer are the shorter of the two phases'.
+clkgen_edges at 47 % duty gives these figures. The four corners come from the `.ci/run` of 65107b5, and the crossings from `signoff sim` of clkgen_edges on 2026-12-25 with scratch corner files that hold crossings.tcl's settings. The hold and the transfer are the shorter of the two phases'.
 
 | Corner | Hold | Transfer | Window | Clear gap |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ clkgen_edges at 47 % duty gives these figures. The four corners come from the `s
 
 ## Results
 
-filter_multitone in the `signoff run` of 2026-12-25 named in the datasheet, against 0.5 dB of ripple.
+filter_multitone in the `signoff run` of 2026-12-25 of the tree before the co-simulated sequencer's output delay went to 100 ps, against 0.5 dB of ripple. The `.ci/run` of 65107b5 gives 0.215, 0.275, 0.406 and 0.203 dB.
 
 | Corner | Ripple | Gain at 3 MHz | Gain at 9 MHz | f3db | Attenuation at 1.25 fc |
 |---|---|---|---|---|---|
