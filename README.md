@@ -128,7 +128,7 @@ I3's op-amp, its cmfb and its integrating array are drawn as one cell, `intcore`
 
 ## Run time
 
-The figures in this section come from before clkgen's input phases and before filter_multitone. The input phases switch the input twins at the clock's edge and the network a hold later, so the solver resolves two switching instants a half period where it had one. filter_impulse's deck at tt, stopped at 1.2 us and run with `rusage all` beside other simulations, took 356 CPU s, 111423 Newton iterations and 22411 accepted time points with them against 253 CPU s, 80016 and 18082 without, about 40 % more. filter_multitone adds four whole-filter runs of 4.0 us. The `.ci/run` that follows those changes gives their CPU minutes, and run_time stays on `signoff/pending` until then.
+The figures in this section come from before clkgen's input phases and before filter_multitone. The input phases switch the input twins at the clock's edge and the network a hold later, so the solver resolves two switching instants a half period where it had one. filter_impulse's deck at tt, stopped at 1.2 us and run with `rusage all` beside other simulations, took 356 CPU s, 111423 Newton iterations and 22411 accepted time points with them against 253 CPU s, 80016 and 18082 without, about 40 % more. filter_multitone adds four whole-filter runs of 4.0 us. The `.ci/run` of 65107b5 on 2026-12-25 took 66.5 minutes on 8 cores and 431.4 CPU minutes of sign-off runs, with filter_thd at 30.4 to 36.8 CPU minutes a corner, filter_multitone at 25.3 to 28.3, filter_impulse at 21.8 to 24.1, clock_skew at 18.2 and image at 21.5, so run_time stays on `signoff/pending`.
 
 The table gives each bench's CPU minutes at each corner in the `.ci/run` of 3ec10fc on 2026-12-25. `make test` reads every sign-off process's CPU time from /proc while the runs go on (`scripts/cputime.tcl`) and prints the table at its end with `tclsh scripts/runtimes.tcl --cpu build/cputime.txt build/signoff/sawladder/spec tt ss_hot ss_cold ff_cold`. A process that ends between two polls, half a second apart, is not seen, so ctrl_bench's short Icarus runs have no figure. clock_skew, twin_ratio, image and opamp_loop at tt add up their 30 samples. filter_impulse and filter_thd include the model's characterisation and run beside the transistor run, and filter_thd at tt the kit cells' power deck too.
 
